@@ -1,0 +1,26 @@
+* gm cell unit gain and transconductance
+* bias block at the mid-scale code
+.param vsup={vdd}
+vdd vdd 0 {vsup}
+xbias vdd 0 vdd 0 0 0 vbn vbn_u vcm vcn bias
+.nodeset v(xbias.kick)=0 v(xbias.run)=1.2 v(xbias.sense)=1.2
+
+* open outputs for A0, held outputs for gm
+vip inp 0 dc {0.62*vsup} ac 0.5
+vin inn 0 dc {0.62*vsup} ac -0.5
+x1 vdd 0 inp inn outp outn vbn vcm vcn cmc cmc gmcell units=1 strong=0
+x2 vdd 0 inp inn op2 on2 vbn vcm vcn cmc2 cmc2 gmcell units=1 strong=0
+vo2p op2 0 {0.62*vsup}
+vo2n on2 0 {0.62*vsup}
+
+.control
+set num_threads=1
+ac dec 20 1k 1g
+let a0 = abs(v(outp)-v(outn))
+let gunit = abs(i(vo2p)-i(vo2n))
+meas ac a0 find a0 at=10k
+meas ac gm find gunit at=10meg
+let gm_us = gm*1e6
+echo "gm_us = $&gm_us"
+.endc
+.end

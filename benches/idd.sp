@@ -1,0 +1,17 @@
+* Supply current, idle, from a transient
+* figures: idd_ma
+.include wake.inc
+bsig sig1 0 v = 0
+vclr clr_n 0 dc 0 pwl(0 0 4u 0 4.01u {vsup})
+
+.control
+set num_threads=1
+* @trim (v(xdut.out1p)-v(xdut.out1n))/(v(xdut.in3p)-v(xdut.in3n))
+
+save vdd#branch
+tran 2n 6u
+meas tran iavg avg vdd#branch from=5u to=6u
+let idd_ma = -1000*iavg
+echo "figure idd_ma = $&idd_ma"
+.endc
+.end

@@ -1,0 +1,136 @@
+# Devrez f0 trim procedure
+
+namespace eval trim {
+    variable codes {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}
+    variable target 10e6
+    variable trim_vdd 1.2
+    variable trim_temp 27
+}
+
+# Write the ngspice control lines of the search
+#
+# The search runs inside the measurement's own ngspice session, so a mismatch sample keeps its
+# draw. It steps every code at 1.2 V and 27 C, as a die is trimmed once at test, picks the code
+# nearest the target, and leaves the circuit at the corner's supply and temperature with it.
+proc trim::search {response vdd temp} {
+    variable codes
+    variable target
+    variable trim_vdd
+    variable trim_temp
+    foreach {name value} [list vdd $vdd temp $temp] {
+        if {![string is double -strict $value]} {
+            error "trim: $name is not a number: '$value'"
+        }
+    }
+    if {[string trim $response] eq ""} {
+        error "trim: no response expression"
+    }
+    set lines {}
+    lappend lines "set trimbest = -1" "set trimerr = 1e30"
+    lappend lines "foreach code $codes"
+    lappend lines "  alterparam trim=\$code" "  alterparam vsup=$trim_vdd" "  reset"
+    lappend lines "  option temp=$trim_temp"
+    lappend lines "  ac dec 50 4meg 25meg"
+    lappend lines "  let trimh = $response"
+    lappend lines "  let trimim = imag(trimh)"
+    lappend lines "  meas ac trimf0 when trimim=0 from=4meg to=25meg"
+    lappend lines "  echo \"trim_search code=\$code f0=\$&trimf0\""
+    lappend lines "  let trimdev = abs(trimf0 - $target)"
+    lappend lines "  if trimdev < \$trimerr"
+    lappend lines "    set trimerr = \"\$&trimdev\"" "    set trimbest = \$code"
+    lappend lines "  end"
+    lappend lines "end"
+    lappend lines "echo \"trim_pick code=\$trimbest\""
+    lappend lines "alterparam trim=\$trimbest" "alterparam vsup=$vdd" "reset"
+    lappend lines "option temp=$temp"
+    return [join $lines \n]
+}
+
+# Read the search results from an ngspice log
+proc trim::parse {log} {
+    variable codes
+    set found [dict create]
+    set pick {}
+    foreach line [split $log \n] {
+        if {[regexp {^trim_search\s} $line]} {
+            if {![regexp {^trim_search code=(\d+) f0=(\S+)\s*$} $line -> code f0]} {
+                error "trim: unreadable search line '$line'"
+            }
+            if {![string is double -strict $f0] || $f0 <= 0} {
+                error "trim: code $code has no f0 ('$f0')"
+            }
+            if {[dict exists $found $code]} {
+                error "trim: code $code searched twice"
+            }
+            dict set found $code $f0
+        } elseif {[regexp {^trim_pick\s} $line]} {
+            if {![regexp {^trim_pick code=(\d+)\s*$} $line -> pick]} {
+                error "trim: unreadable pick line '$line'"
+            }
+        }
+    }
+    foreach code $codes {
+        if {![dict exists $found $code]} {
+            error "trim: code $code missing from the search"
+        }
+    }
+    if {$pick eq ""} {
+        error "trim: the search picked no code"
+    }
+    return [dict create f0 $found pick $pick]
+}
+
+# Pick the code whose f0 lies nearest the target
+#
+# A tie goes to the lower code, which is the order the search steps in.
+proc trim::pick {f0_by_code {goal ""}} {
+    variable target
+    if {$goal eq ""} {
+        set goal $target
+    }
+    if {[dict size $f0_by_code] == 0} {
+        error "trim: nothing to pick from"
+    }
+    set best {}
+    set best_error {}
+    foreach code [lsort -integer [dict keys $f0_by_code]] {
+        set f0 [dict get $f0_by_code $code]
+        if {![string is double -strict $f0]} {
+            error "trim: code $code has no f0 ('$f0')"
+        }
+        set deviation [expr {abs($f0 - $goal)}]
+        if {$best eq "" || $deviation < $best_error} {
+            set best $code
+            set best_error $deviation
+        }
+    }
+    return $best
+}
+
+# Check the session's own pick against this procedure's
+proc trim::check {log} {
+    set result [parse $log]
+    set expected [pick [dict get $result f0]]
+    if {$expected != [dict get $result pick]} {
+        error "trim: ngspice picked code [dict get $result pick], the procedure picks $expected"
+    }
+    return $result
+}
+
+# Largest f0 step between neighbouring codes, in percent
+proc trim::worst_step {f0_by_code} {
+    set codes [lsort -integer [dict keys $f0_by_code]]
+    if {[llength $codes] < 2} {
+        error "trim: fewer than two codes"
+    }
+    set worst 0.0
+    foreach low [lrange $codes 0 end-1] high [lrange $codes 1 end] {
+        set a [dict get $f0_by_code $low]
+        set b [dict get $f0_by_code $high]
+        set step [expr {abs($b - $a) / min($a, $b) * 100.0}]
+        if {$step > $worst} {
+            set worst $step
+        }
+    }
+    return $worst
+}

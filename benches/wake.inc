@@ -1,0 +1,30 @@
+* Whole receiver with source, supply ramp and flag load
+
+* supply
+* DC for the trim search, a 1 us ramp from zero for the transient
+.param vsup={vdd} trim=8 tramp=1u
+vdd vdd 0 dc {vsup} pwl(0 0 {tramp} {vsup})
+
+* trim pins follow the supply
+et3 trim3 0 vdd 0 {floor(trim/8)}
+et2 trim2 0 vdd 0 {floor(trim/4) - 2*floor(trim/8)}
+et1 trim1 0 vdd 0 {floor(trim/2) - 2*floor(trim/4)}
+et0 trim0 0 vdd 0 {trim - 2*floor(trim/2)}
+
+* differential source, 1 kOhm a pin, at a common mode of its own
+* sig carries the tone from the deck's bsig and the AC drive of the trim search
+vsig sig sig1 dc 0 ac 1
+esp sp srccm sig 0 0.5
+esn sn srccm sig 0 -0.5
+vsrccm srccm 0 0.6
+rsp sp inp 1k
+rsn sn inn 1k
+
+* receiver and the data path's input
+xdut vdd 0 inp inn trim3 trim2 trim1 trim0 clr_n wake wakerx
+xload wake_b wake vdd 0 sg13g2_inv_1
+.include ../ip/wakerx.sp
+
+* running state of the bias, so the trim search needs no source stepping
+.nodeset v(xdut.xbias.kick)=0 v(xdut.xbias.run)=1.2 v(xdut.xbias.sense)=1.2
++ v(xdut.xbias.pg_f)=0.46 v(xdut.xbias.pg_u)=0.46

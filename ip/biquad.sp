@@ -1,0 +1,40 @@
+* Devrez Neag 2 biquad
+
+* Receiver mode drives in3 and holds in1 and in2 at vcm. The band-pass is taken from node 1
+* (out1) and the high-pass from node 2 (out2).
+.subckt biquad vdd vss in1p in1n in2p in2n in3p in3n out1p out1n out2p out2n n4p n4n vbn vcm vcn
++ cm1c cm1g cm2c cm2g cm3c cm3g cm4c cm4g g3units=1.84
+
+* node 1 cells
+xg1 vdd vss in1p in1n out1p out1n vbn vcm vcn cm1c cm1g gmcell units=2 strong=0
+xg5 vdd vss out2n out2p out1p out1n vbn vcm vcn cm1c cm1g gmcell units=4 strong=0
+
+* node 2 cells
+* g3 is two units less the output conductance of the 18 units on nodes 1 and 2 and the
+* post-amp's input, measured at typical, so that Qp is 2 there
+xg2 vdd vss out1p out1n out2p out2n vbn vcm vcn cm2c cm2g gmcell units=4 strong=0
+xg3 vdd vss out2n out2p out2p out2n vbn vcm vcn cm2c cm2g gmcell units={g3units} strong=0
+xg4 vdd vss in2p in2n out2p out2n vbn vcm vcn cm2c cm2g gmcell units=2 strong=0
+
+* gyrator with g8 into node 2
+xgyr vdd vss in3p in3n n4p n4n out2p out2n vbn vcm vcn cm2c cm2g cm3c cm3g cm4c cm4g gyrator
+
+* C1 and C2
+* 2.375 pF halves with opposite plates, so both sides carry the same plate parasitic. Each side
+* also has 0.5 pF to ground, which slows the common-mode loop of the node, and
+* 2 x 4.75 pF + 0.5 pF keeps 10 pF a side for the differential signal.
+xc1a out1p out1n cap_cmim w=39.8u l=39.8u
+xc1b out1n out1p cap_cmim w=39.8u l=39.8u
+xc1p out1p vss cap_cmim w=18.3u l=18.3u
+xc1n out1n vss cap_cmim w=18.3u l=18.3u
+xc2a out2p out2n cap_cmim w=39.8u l=39.8u
+xc2b out2n out2p cap_cmim w=39.8u l=39.8u
+xc2p out2p vss cap_cmim w=18.3u l=18.3u
+xc2n out2n vss cap_cmim w=18.3u l=18.3u
+
+* estimated wire loads
+cw1p out1p vss 20f
+cw1n out1n vss 20f
+cw2p out2p vss 25f
+cw2n out2n vss 25f
+.ends biquad

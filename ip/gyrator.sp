@@ -1,0 +1,55 @@
+* Devrez gyrator core
+
+* g6 senses in3 - node 3 and drives node 4, g7 senses node 4 and drives node 3 across C3,
+* g8 senses node 4 and drives node 2 of the biquad. Node 4 carries no capacitor of its own.
+.subckt gyrator vdd vss in3p in3n n4p n4n o2p o2n vbn vcm vcn cm2c cm2g cm3c cm3g cm4c cm4g
+
+* g6 pair on in3
+* four units at gm/Id 12, 52 uA a device
+xg6a1 g6dp in3p g6ta vss sg13_lv_nmos w=8u l=0.5u ng=4
+xg6a2 g6dn in3n g6ta vss sg13_lv_nmos w=8u l=0.5u ng=4
+xg6ta g6ta vbn vss vss sg13_lv_nmos w=64u l=2u ng=8
+
+* g6 pair on node 3
+* crossed, so node 4 integrates in3 - node 3
+xg6b1 g6dp n3n g6tb vss sg13_lv_nmos w=8u l=0.5u ng=4
+xg6b2 g6dn n3p g6tb vss sg13_lv_nmos w=8u l=0.5u ng=4
+xg6tb g6tb vbn vss vss sg13_lv_nmos w=64u l=2u ng=8
+
+* g6 cascodes and loads
+* Both pairs sum below one cascode, so node 4 sees one cell's drains (eight units).
+xg6c1 n4n vcn g6dp vss sg13_lv_nmos w=32u l=0.5u ng=8
+xg6c2 n4p vcn g6dn vss sg13_lv_nmos w=32u l=0.5u ng=8
+* three quarters of each load on a fixed bias, one quarter on the common-mode loop
+xg6l1 n4n g6pb vdd vdd sg13_lv_pmos w=48u l=2u ng=16
+xg6l2 n4p g6pb vdd vdd sg13_lv_pmos w=48u l=2u ng=16
+xg6u1 n4n cm4g vdd vdd sg13_lv_pmos w=16u l=2u ng=4
+xg6u2 n4p cm4g vdd vdd sg13_lv_pmos w=16u l=2u ng=4
+xg6pd g6pb g6pb vdd vdd sg13_lv_pmos w=4u l=2u ng=1
+xg6ps g6pb vbn vss vss sg13_lv_nmos w=4u l=2u ng=1
+
+* g6 common-mode sense
+xg6s1 vdd n4p g6s1 vss sg13_lv_nmos w=1u l=2u ng=1
+xg6r1 cm4c vcm g6s1 vss sg13_lv_nmos w=1u l=2u ng=1
+xg6s2 vdd n4n g6s2 vss sg13_lv_nmos w=1u l=2u ng=1
+xg6r2 cm4c vcm g6s2 vss sg13_lv_nmos w=1u l=2u ng=1
+xg6t1 g6s1 vbn vss vss sg13_lv_nmos w=4u l=2u ng=1
+xg6t2 g6s2 vbn vss vss sg13_lv_nmos w=4u l=2u ng=1
+xg6d cm4c cm4c vdd vdd sg13_lv_pmos w=3.4u l=2u ng=1
+
+* g7 and g8
+* gm/Id 8, so each tail carries the 45 uA that C3 takes at 40 MHz with margin
+xg7 vdd vss n4p n4n n3p n3n vbn vcm vcn cm3c cm3g gmcell units=4 strong=1
+xg8 vdd vss n4p n4n o2p o2n vbn vcm vcn cm2c cm2g gmcell units=4 strong=1
+
+* C3
+* 5 pF a side to ground, 57.7 um square at 1.5 fF/um2
+xc3p n3p vss cap_cmim w=57.7u l=57.7u
+xc3n n3n vss cap_cmim w=57.7u l=57.7u
+
+* estimated wire loads
+cw4p n4p vss 8f
+cw4n n4n vss 8f
+cw3p n3p vss 15f
+cw3n n3n vss 15f
+.ends gyrator

@@ -1,0 +1,193 @@
+# Testbench runner and trim procedure tests
+
+package require tcltest
+namespace import ::tcltest::*
+configure -verbose {start pass error}
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. benches bench.tcl]
+
+proc read_case {name} {
+    set handle [open [file join $::here cases $name]]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# picking a code
+test pick-known-answer {nearest code to 10 MHz} -body {
+    trim::pick {6 10.52e6 7 10.16e6 8 9.83e6 9 9.51e6}
+} -result 7
+
+test pick-unequal-ascending {the lower deviation wins, listed first} -body {
+    trim::pick {3 9.90e6 4 10.40e6}
+} -result 3
+
+test pick-unequal-descending {the lower deviation wins, listed last} -body {
+    trim::pick {3 9.60e6 4 10.05e6}
+} -result 4
+
+test pick-order-free {the dict order does not matter} -body {
+    list [trim::pick {4 10.40e6 3 9.90e6}] [trim::pick {4 10.05e6 3 9.60e6}]
+} -result {3 4}
+
+test pick-other-target {a target away from 10 MHz} -body {
+    trim::pick {0 12.0e6 1 11.6e6 2 11.2e6} 11.3e6
+} -result 2
+
+test pick-empty {nothing to pick from fails} -body {
+    trim::pick {}
+} -returnCodes error -match glob -result {*nothing to pick*}
+
+test pick-garbled {a non-numeric f0 fails} -body {
+    trim::pick {3 9.9e6 4 abc}
+} -returnCodes error -match glob -result {*no f0*}
+
+# reading a search log
+test parse-log {sixteen codes and the pick} -body {
+    set result [trim::check [read_case trim_search.log]]
+    list [dict get $result pick] [dict size [dict get $result f0]]
+} -result {7 16}
+
+test parse-missing-code {a code missing from the log fails} -body {
+    trim::parse [read_case trim_search_missing.log]
+} -returnCodes error -match glob -result {*code 11 missing*}
+
+test parse-garbled-f0 {an empty f0 fails} -body {
+    trim::parse [read_case trim_search_garbled.log]
+} -returnCodes error -match glob -result {*unreadable search line*}
+
+test parse-no-pick {a log without a pick fails} -body {
+    trim::parse [string map {trim_pick other} [read_case trim_search.log]]
+} -returnCodes error -match glob -result {*picked no code*}
+
+test check-wrong-pick {a pick that disagrees with the procedure fails} -body {
+    trim::check [read_case trim_search_wrong_pick.log]
+} -returnCodes error -match glob -result {*ngspice picked code 9*}
+
+test parse-empty {an empty log fails} -body {
+    trim::parse ""
+} -returnCodes error -match glob -result {*missing from the search*}
+
+# worst step
+test step-known {a 5 % step between two 2 % steps} -body {
+    format %.2f [trim::worst_step {0 10.0e6 1 10.2e6 2 10.71e6 3 10.924e6}]
+} -result 5.00
+
+test step-either-direction {a falling table gives the same step} -body {
+    format %.2f [trim::worst_step {0 10.924e6 1 10.71e6 2 10.2e6 3 10.0e6}]
+} -result 5.00
+
+test step-too-short {one code gives no step} -body {
+    trim::worst_step {0 10.0e6}
+} -returnCodes error -match glob -result {*fewer than two*}
+
+# search lines
+test search-lines {the search steps sixteen codes at 1.2 V and 27 C} -body {
+    set text [trim::search {v(a)/v(b)} 1.08 -40]
+    list [regexp {foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} $text] \
+        [regexp {alterparam vsup=1.2} $text] [regexp {option temp=27\n} $text] \
+        [regexp {alterparam vsup=1.08\nreset\noption temp=-40$} $text]
+} -result {1 1 1 1}
+
+test search-garbled-vdd {a supply that is no number fails} -body {
+    trim::search {v(a)} 1.2V 27
+} -returnCodes error -match glob -result {*vdd is not a number*}
+
+test search-no-response {an empty response fails} -body {
+    trim::search {} 1.2 27
+} -returnCodes error -match glob -result {*no response*}
+
+# figures printed by a run
+test figures-read {two figures read back} -body {
+    bench::figures "x\nfigure f0_mhz = 10.02\nfigure qp = 1.98\n" {f0_mhz qp}
+} -result {f0_mhz 10.02 qp 1.98}
+
+test figures-missing {a declared figure that was not printed fails} -body {
+    bench::figures "figure f0_mhz = 10.02\n" {f0_mhz qp}
+} -returnCodes error -match glob -result {*qp was not printed*}
+
+test figures-garbled {a figure with no number fails} -body {
+    bench::figures "figure qp = \n" {qp}
+} -returnCodes error -match glob -result {*qp is not a number*}
+
+test figures-twice {a figure printed twice fails} -body {
+    bench::figures "figure qp = 2\nfigure qp = 2.1\n" {qp}
+} -returnCodes error -match glob -result {*printed twice*}
+
+test declared-none {a deck without a figures line fails} -body {
+    bench::declared "* title\nr1 a 0 1k\n"
+} -returnCodes error -match glob -result {*declares no figures*}
+
+# THD from ngspice's fourier output
+test thd-known {x + 0.01 x^3 gives 0.25 %, -52.0 dB} -body {
+    format %.1f [bench::thd_db [read_case fourier_cubic.log] vo]
+} -result -52.0
+
+test thd-other-vector {a vector with no analysis fails} -body {
+    bench::thd_db [read_case fourier_cubic.log] vout
+} -returnCodes error -match glob -result {*0 fourier analyses*}
+
+test thd-garbled {an unreadable summary fails} -body {
+    bench::thd_db [read_case fourier_garbled.log] vo
+} -returnCodes error -match glob -result {*unreadable fourier summary*}
+
+test thd-twice {two analyses of one vector fail} -body {
+    set text [read_case fourier_cubic.log]
+    bench::thd_db "$text\n$text" vo
+} -returnCodes error -match glob -result {*2 fourier analyses*}
+
+# loop gain by double injection
+proc run_case {deck} {
+    set dir [makeDirectory run_[file rootname [file tail $deck]]]
+    array set saved [array get ::env]
+    set ::env(SIGNOFF_DIR) $dir
+    set ::env(SIGNOFF_CORNER) tt
+    set ::env(SIGNOFF_VDD) 1.2
+    set ::env(SIGNOFF_TEMP) 27
+    set ::env(SIGNOFF_HEADER) [file join $::here cases header_plain.spice]
+    set ::env(SIGNOFF_NETLIST) [file join $::here cases cells_none.spice]
+    set status [catch {bench::run [file join $::here cases $deck]} message]
+    array unset ::env SIGNOFF_*
+    if {$status} {
+        error $message
+    }
+    set handle [open [file join $dir run.log]]
+    set log [read $handle]
+    close $handle
+    return $log
+}
+
+test loopgain-known {two ideal loops of 51.9 and 79.0 degrees} -body {
+    lassign [bench::least_margin [run_case loopgain_two_pole.sp] {a b}] least margins
+    list [format %.1f $least] [format %.1f [dict get $margins a]] [format %.1f [dict get $margins b]]
+} -result {51.9 51.9 79.0}
+
+test least-margin-orders {the least margin wins in either order} -body {
+    set low_first "loop_dc a = 100\nloop_pm a = 40\nloop_dc b = 100\nloop_pm b = 60\n"
+    set low_last "loop_dc a = 100\nloop_pm a = 60\nloop_dc b = 100\nloop_pm b = 40\n"
+    list [lindex [bench::least_margin $low_first {a b}] 0] [lindex [bench::least_margin $low_first {b a}] 0] \
+        [lindex [bench::least_margin $low_last {a b}] 0] [lindex [bench::least_margin $low_last {b a}] 0]
+} -result {40 40 40 40}
+
+test least-margin-missing {a loop without a margin fails} -body {
+    bench::least_margin "loop_dc a = 100\nloop_pm a = 40\n" {a b}
+} -returnCodes error -match glob -result {*loop b printed no phase margin*}
+
+test least-margin-garbled {an empty margin fails} -body {
+    bench::least_margin "loop_dc a = 100\nloop_pm a = \n" {a}
+} -returnCodes error -match glob -result {*loop a has no pm*}
+
+test least-margin-no-gain {a loop gain under one at DC fails} -body {
+    bench::least_margin "loop_dc a = 0.5\nloop_pm a = 80\n" {a}
+} -returnCodes error -match glob -result {*DC loop gain of 0.5*}
+
+test loopgain-bad-name {a node name with a bracket fails} -body {
+    bench::loopgain a {v(x)} y vbrk 1
+} -returnCodes error -match glob -result {*not a plain name*}
+
+set failed $::tcltest::numTests(Failed)
+set passed $::tcltest::numTests(Passed)
+cleanupTests
+puts "benches: $passed passed, $failed failed"
+exit [expr {$failed > 0}]

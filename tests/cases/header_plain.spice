@@ -1,0 +1,2 @@
+* ideal elements only
+.temp 27
