@@ -8,8 +8,8 @@ c4p n4p 0 {cadd}
 c4n n4n 0 {cadd}
 
 * source, 1 kOhm a pin at the core's common mode
-vsp sp 0 dc {0.62*vsup} ac 0.5
-vsn sn 0 dc {0.62*vsup} ac -0.5
+vsp sp 0 dc {0.64*vsup} ac 0.5
+vsn sn 0 dc {0.64*vsup} ac -0.5
 rsp sp in3p 1k
 rsn sn in3n 1k
 
@@ -24,6 +24,7 @@ let him = imag(h)
 meas ac f0 when him=0 from=3meg to=30meg
 let f0_mhz = f0/1e6
 echo "figure f0_mhz = $&f0_mhz"
+set f0bare = "$&f0"
 
 * same code with 100 fF a side
 alterparam cadd=100f
@@ -34,7 +35,7 @@ let hl = (v(out1p)-v(out1n))/(v(in3p)-v(in3n))
 let hlim = imag(hl)
 meas ac f0l when hlim=0 from=3meg to=30meg
 let f0l_mhz = f0l/1e6
-let shift = 100*abs(f0l - f0_mhz*1e6)/(f0_mhz*1e6)
+let shift = 100*abs(f0l - $f0bare)/$f0bare
 echo "figure f0_loaded_mhz = $&f0l_mhz"
 echo "figure f0_shift_pct = $&shift"
 .endc

@@ -6,12 +6,12 @@ xbias vdd 0 vdd 0 0 0 vbn vbn_u vcm vcn bias
 .nodeset v(xbias.kick)=0 v(xbias.run)=1.2 v(xbias.sense)=1.2
 
 * open outputs for A0, held outputs for gm
-vip inp 0 dc {0.62*vsup} ac 0.5
-vin inn 0 dc {0.62*vsup} ac -0.5
+vip inp 0 dc {0.64*vsup} ac 0.5
+vin inn 0 dc {0.64*vsup} ac -0.5
 x1 vdd 0 inp inn outp outn vbn vcm vcn cmc cmc gmcell units=1 strong=0
 x2 vdd 0 inp inn op2 on2 vbn vcm vcn cmc2 cmc2 gmcell units=1 strong=0
-vo2p op2 0 {0.62*vsup}
-vo2n on2 0 {0.62*vsup}
+vo2p op2 0 {0.64*vsup}
+vo2n on2 0 {0.64*vsup}
 
 .control
 set num_threads=1
@@ -22,5 +22,8 @@ meas ac a0 find a0 at=10k
 meas ac gm find gunit at=10meg
 let gm_us = gm*1e6
 echo "gm_us = $&gm_us"
+op
+let cm_error_mv = 1000*((v(outp) + v(outn))/2 - v(vcm))
+echo "cm_error_mv = $&cm_error_mv"
 .endc
 .end

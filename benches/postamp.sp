@@ -1,6 +1,6 @@
 * post-amplifier gain, band and threshold swing
 .param vsup={vdd}
-.param vcmv={0.62*vsup}
+.param vcmv={0.64*vsup}
 .param amp=0
 
 * supplies and references

@@ -23,13 +23,13 @@ let quietmargin = 1000*(v(xdut.rep) - v(xdut.det))
 * interferer from silence, then after a wake tone and a clear
 meas tran flaga max flag from=4.01u to=9u
 meas tran flagb max flag from=13.51u to=18.5u
-let flag_max = (flaga > flagb)*flaga + (flaga <= flagb)*flagb
+let flag_max = (flaga + flagb + abs(flaga - flagb))/2
 echo "figure flag_max_frac = $&flag_max"
 
 * least replica-over-detector margin in both windows
 meas tran margina min quietmargin from=4.01u to=9u
 meas tran marginb min quietmargin from=13.51u to=18.5u
-let margin = (margina < marginb)*margina + (margina >= marginb)*marginb
+let margin = (margina + marginb - abs(margina - marginb))/2
 echo "figure margin_mv = $&margin"
 .endc
 .end

@@ -186,10 +186,10 @@ xckick vdd kick cap_cmim w=20u l=20u
 xcrun run vss cap_cmim w=20u l=20u
 
 * common-mode divider
-* 300 kOhm of rppd (4 uA) with taps at 0.62 and 0.78 of vdd
-xdlow vcm vss vss rppd w=0.5u l=366u
+* 300 kOhm of rppd (4 uA) with taps at 0.64 and 0.80 of vdd
+xdlow vcm vss vss rppd w=0.5u l=377.9u
 xdmid vcn vcm vss rppd w=0.5u l=94.5u
-xdtop vdd vcn vss rppd w=0.5u l=130u
+xdtop vdd vcn vss rppd w=0.5u l=118.1u
 
 * divider decoupling
 * about 1 pF each puts the divider poles near 2 and 3 MHz, under the 10 MHz signal band
