@@ -3,8 +3,8 @@
 .include frontend.inc
 
 * source at the core's common mode, 1 kOhm a pin
-vsp sp 0 dc {0.64*vsup}
-vsn sn 0 dc {0.64*vsup}
+vsp sp 0 dc {vcore}
+vsn sn 0 dc {vcore}
 rsp sp in3p 1k
 rsn sn in3n 1k
 

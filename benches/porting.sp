@@ -3,17 +3,17 @@
 .include frontend.inc
 
 * source, 1 kOhm a pin at the core's common mode
-vsp sp 0 dc {0.64*vsup} ac 0.5
-vsn sn 0 dc {0.64*vsup} ac -0.5
+vsp sp 0 dc {vcore} ac 0.5
+vsn sn 0 dc {vcore} ac -0.5
 rsp sp in3p 1k
 rsn sn in3n 1k
 
 * one unit cell on the trimmed bias with its outputs held, for gm
-vgp gp 0 dc {0.64*vsup} ac 0.5
-vgn gn 0 dc {0.64*vsup} ac -0.5
+vgp gp 0 dc {vcore} ac 0.5
+vgn gn 0 dc {vcore} ac -0.5
 xunit vdd 0 gp gn gop gon vbn_f vcm vcn cmu cmu gmcell units=1 strong=0
-vgop gop 0 {0.64*vsup}
-vgon gon 0 {0.64*vsup}
+vgop gop 0 {vcore}
+vgon gon 0 {vcore}
 
 .control
 set num_threads=1
