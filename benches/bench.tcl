@@ -133,6 +133,37 @@ proc bench::thd_db {log vector} {
     return [expr {20.0 * log10($percent / 100.0)}]
 }
 
+# Capacitance a side of node 4 from its differential admittance, in fF
+#
+# Below and above the resonance the imaginary part is w*C - 1/(w*L), so two frequencies
+# give C. A differential admittance sees each side's capacitance halved.
+proc bench::node4_cap_ff {log} {
+    set points {}
+    foreach line [split $log \n] {
+        if {[regexp {^node4_y\s} $line]} {
+            if {![regexp {^node4_y f=(\S+) im=(\S+)\s*$} $line -> frequency imaginary] ||
+                ![string is double -strict $frequency] || ![string is double -strict $imaginary]} {
+                error "bench: unreadable node 4 admittance line '$line'"
+            }
+            lappend points $frequency $imaginary
+        }
+    }
+    if {[llength $points] != 4} {
+        error "bench: [expr {[llength $points] / 2}] node 4 admittance points, expected two"
+    }
+    lassign $points f1 im1 f2 im2
+    if {$f1 == $f2} {
+        error "bench: node 4 admittance points share one frequency"
+    }
+    set w1 [expr {2 * acos(-1) * $f1}]
+    set w2 [expr {2 * acos(-1) * $f2}]
+    set differential [expr {($im1 * $w1 - $im2 * $w2) / ($w1 * $w1 - $w2 * $w2)}]
+    if {$differential <= 0} {
+        error "bench: node 4 capacitance is not positive ($differential F)"
+    }
+    return [expr {2.0 * $differential * 1e15}]
+}
+
 # Put the run deck together
 #
 # Relative includes are resolved against the deck's folder, the line `* @trim RESPONSE`
@@ -180,18 +211,8 @@ proc bench::spiceinit {dir} {
     close $handle
 }
 
-proc bench::run {deck} {
-    set dir [need SIGNOFF_DIR]
-    set corner [need SIGNOFF_CORNER]
-    set name [file rootname [file tail $deck]]
-    if {![file exists $deck]} {
-        error "bench: $deck is missing"
-    }
-    lassign [compose $deck [need SIGNOFF_HEADER] [need SIGNOFF_NETLIST] $corner \
-        [need SIGNOFF_VDD] [need SIGNOFF_TEMP]] text searched source loops
-    set names [declared $source]
-
-    # Write and run the deck
+# Write a run deck into the run folder, simulate it and return its log
+proc bench::simulate {dir name corner text} {
     spiceinit $dir
     set handle [open [file join $dir run.sp] w]
     puts $handle $text
@@ -205,6 +226,21 @@ proc bench::run {deck} {
     set log [read $handle]
     close $handle
     puts stderr [format "bench %s: ngspice took %.1f s" $name [expr {([clock milliseconds] - $start) / 1000.0}]]
+    return $log
+}
+
+proc bench::run {deck} {
+    set dir [need SIGNOFF_DIR]
+    set corner [need SIGNOFF_CORNER]
+    set name [file rootname [file tail $deck]]
+    if {![file exists $deck]} {
+        error "bench: $deck is missing"
+    }
+    lassign [compose $deck [need SIGNOFF_HEADER] [need SIGNOFF_NETLIST] $corner \
+        [need SIGNOFF_VDD] [need SIGNOFF_TEMP]] text searched source loops
+    set names [declared $source]
+
+    set log [simulate $dir $name $corner $text]
 
     # Check the search and print the figures
     set values [figures $log $names]
@@ -218,11 +254,15 @@ proc bench::run {deck} {
     if {[regexp -line {^\*\s*thd:\s*(\S+)} $source -> vector]} {
         dict set values thd_db [format %.2f [thd_db $log $vector]]
     }
+    if {[regexp -line {^\*\s*node4:} $source]} {
+        dict set values c4_ff [format %.2f [node4_cap_ff $log]]
+    }
     if {$searched} {
         set result [trim::check $log]
         puts stderr "bench $name: trim code [dict get $result pick]"
         dict set values trim_code [dict get $result pick]
         dict set values trim_step_pct [format %.3f [trim::worst_step [dict get $result f0]]]
+        dict set values trim_least_step_pct [format %.3f [trim::least_step [dict get $result f0]]]
     }
     dict for {figure value} $values {
         puts "$figure = $value"

@@ -33,5 +33,8 @@ ibrk3 0 cm3g dc 0 ac {isw*(brk==3)}
 vbrk4 cm4g cm4c dc 0 ac {(1-isw)*(brk==4)}
 ibrk4 0 cm4g dc 0 ac {isw*(brk==4)}
 
-* running state of the bias, so the operating point needs no source stepping
+* running state of the bias and the core, so the operating point needs no source stepping
 .nodeset v(xbias.kick)=0 v(xbias.run)=1.2 v(xbias.sense)=1.2 v(xbias.pg_f)=0.46 v(xbias.pg_u)=0.46
+.nodeset v(out1p)={vcore} v(out1n)={vcore} v(out2p)={vcore} v(out2n)={vcore}
++ v(xbq.n3p)={vcore} v(xbq.n3n)={vcore} v(n4p)={vcore} v(n4n)={vcore}
++ v(cm1c)={vsup-0.69} v(cm2c)={vsup-0.69} v(cm3c)={vsup-0.69} v(cm4c)={vsup-0.69}

@@ -8,8 +8,10 @@ xbias vdd 0 vdd 0 0 0 vbn vbn_u vcm vcn bias
 * open outputs for A0, held outputs for gm
 vip inp 0 dc {0.64*vsup} ac 0.5
 vin inn 0 dc {0.64*vsup} ac -0.5
-x1 vdd 0 inp inn outp outn vbn vcm vcn cmc cmc gmcell units=1 strong=0
-x2 vdd 0 inp inn op2 on2 vbn vcm vcn cmc2 cmc2 gmcell units=1 strong=0
+x1 vdd 0 inp inn outp outn vbn vcn cmg gmcell units=1 strong=0
+xcm1 vdd 0 outp outn vcm cmg vbn cmamp ws=1.5u ciw=65u
+x2 vdd 0 inp inn op2 on2 vbn vcn cmg2 gmcell units=1 strong=0
+xcm2 vdd 0 op2 on2 vcm cmg2 vbn cmamp ws=1.5u ciw=65u
 vo2p op2 0 {0.64*vsup}
 vo2n on2 0 {0.64*vsup}
 

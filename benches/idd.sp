@@ -8,6 +8,11 @@ vclr clr_n 0 dc 0 pwl(0 0 4u 0 4.01u {vsup})
 set num_threads=1
 * @trim (v(xdut.out1p)-v(xdut.out1n))/(v(xdut.in3p)-v(xdut.in3n))
 
+* supply ramp for the transient
+alterparam ramp=1
+reset
+option temp=@TEMP
+
 save vdd#branch
 tran 2n 6u
 meas tran iavg avg vdd#branch from=5u to=6u

@@ -11,7 +11,8 @@ rsn sn in3n 1k
 * one unit cell on the trimmed bias with its outputs held, for gm
 vgp gp 0 dc {vcore} ac 0.5
 vgn gn 0 dc {vcore} ac -0.5
-xunit vdd 0 gp gn gop gon vbn_f vcm vcn cmu cmu gmcell units=1 strong=0
+xunit vdd 0 gp gn gop gon vbn_f vcn cmu gmcell units=1 strong=0
+xcmu vdd 0 gop gon vcm cmu vbn_f cmamp
 vgop gop 0 {vcore}
 vgon gon 0 {vcore}
 

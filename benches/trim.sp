@@ -1,5 +1,5 @@
 * Trim search, trimmed f0 and Qp
-* figures: f0_mhz qp gain_f0 f0_untrimmed_mhz
+* figures: f0_mhz qp gain_f0 f0_untrimmed_mhz drift_pct cm1_err_mv cm2_err_mv cm3_err_mv cm4_err_mv
 .include frontend.inc
 
 * source, 1 kOhm a pin at the core's common mode
@@ -27,6 +27,21 @@ let qp = f0/(fhi - flo)
 echo "figure f0_mhz = $&f0_mhz"
 echo "figure qp = $&qp"
 echo "figure gain_f0 = $&gpk"
+
+* drift from the trim point, same code
+let drift_pct = 100*(f0 - $trimf0best)/$trimf0best
+echo "figure drift_pct = $&drift_pct"
+
+* node common modes at the trimmed code
+op
+let cm1_err_mv = 1000*((v(out1p) + v(out1n))/2 - v(vcm))
+let cm2_err_mv = 1000*((v(out2p) + v(out2n))/2 - v(vcm))
+let cm3_err_mv = 1000*((v(xbq.n3p) + v(xbq.n3n))/2 - v(vcm))
+let cm4_err_mv = 1000*((v(n4p) + v(n4n))/2 - v(vcm))
+echo "figure cm1_err_mv = $&cm1_err_mv"
+echo "figure cm2_err_mv = $&cm2_err_mv"
+echo "figure cm3_err_mv = $&cm3_err_mv"
+echo "figure cm4_err_mv = $&cm4_err_mv"
 
 * mid-scale code at the corner
 alterparam trim=8

@@ -32,12 +32,13 @@ proc trim::search {response vdd temp} {
     lappend lines "  option temp=$trim_temp"
     lappend lines "  ac dec 50 4meg 25meg"
     lappend lines "  let trimh = $response"
-    lappend lines "  let trimim = imag(trimh)"
+    lappend lines "  let trimim = imag(trimh)" "  let trimf0 = 0"
     lappend lines "  meas ac trimf0 when trimim=0 from=4meg to=25meg"
     lappend lines "  echo \"trim_search code=\$code f0=\$&trimf0\""
     lappend lines "  let trimdev = abs(trimf0 - $target)"
     lappend lines "  if trimdev < \$trimerr"
-    lappend lines "    set trimerr = \"\$&trimdev\"" "    set trimbest = \$code"
+    lappend lines "    set trimerr = \"\$&trimdev\"" "    set trimbest = \$code" \
+        "    set trimf0best = \"\$&trimf0\""
     lappend lines "  end"
     lappend lines "end"
     lappend lines "echo \"trim_pick code=\$trimbest\""
@@ -115,6 +116,26 @@ proc trim::check {log} {
         error "trim: ngspice picked code [dict get $result pick], the procedure picks $expected"
     }
     return $result
+}
+
+# Smallest signed f0 step from one code to the next, in percent
+#
+# A step that is zero or negative means f0 does not rise with the code.
+proc trim::least_step {f0_by_code} {
+    set codes [lsort -integer [dict keys $f0_by_code]]
+    if {[llength $codes] < 2} {
+        error "trim: fewer than two codes"
+    }
+    set least {}
+    foreach low [lrange $codes 0 end-1] high [lrange $codes 1 end] {
+        set a [dict get $f0_by_code $low]
+        set b [dict get $f0_by_code $high]
+        set step [expr {($b - $a) / $a * 100.0}]
+        if {$least eq "" || $step < $least} {
+            set least $step
+        }
+    }
+    return $least
 }
 
 # Largest f0 step between neighbouring codes, in percent

@@ -1,9 +1,10 @@
 * Whole receiver with source, supply ramp and flag load
 
 * supply
-* DC for the trim search, a 1 us ramp from zero for the transient
-.param vsup={vdd} trim=8 tramp=1u
-vdd vdd 0 dc {vsup} pwl(0 0 {tramp} {vsup})
+* Flat during the trim search, a 1 us ramp from zero for the transient. The search's
+* operating points fall back to a transient one at ss, which reads the source at time zero.
+.param vsup={vdd} trim=8 tramp=1u ramp=0
+vdd vdd 0 dc {vsup} pwl(0 {vsup*(1-ramp)} {tramp} {vsup})
 
 * trim pins follow the supply
 et3 trim3 0 vdd 0 {floor(trim/8)}
@@ -25,6 +26,10 @@ xdut vdd 0 inp inn trim3 trim2 trim1 trim0 clr_n wake wakerx
 xload wake_b wake vdd 0 sg13g2_inv_1
 .include ../ip/wakerx.sp
 
-* running state of the bias, so the trim search needs no source stepping
+* running state of the bias and the core, so the trim search needs no source stepping
 .nodeset v(xdut.xbias.kick)=0 v(xdut.xbias.run)=1.2 v(xdut.xbias.sense)=1.2
 + v(xdut.xbias.pg_f)=0.46 v(xdut.xbias.pg_u)=0.46
+.nodeset v(xdut.out1p)={0.64*vsup} v(xdut.out1n)={0.64*vsup} v(xdut.out2p)={0.64*vsup}
++ v(xdut.out2n)={0.64*vsup} v(xdut.xbq.n3p)={0.64*vsup} v(xdut.xbq.n3n)={0.64*vsup}
++ v(xdut.n4p)={0.64*vsup} v(xdut.n4n)={0.64*vsup} v(xdut.cm1)={vsup-0.69}
++ v(xdut.cm2)={vsup-0.69} v(xdut.cm3)={vsup-0.69} v(xdut.cm4)={vsup-0.69}

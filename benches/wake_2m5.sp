@@ -15,6 +15,11 @@ vclr clr_n 0 dc 0 pwl(0 0 4u 0 4.01u {vsup} 11.5u {vsup} 11.51u 0 13.5u 0 13.51u
 set num_threads=1
 * @trim (v(xdut.out1p)-v(xdut.out1n))/(v(xdut.in3p)-v(xdut.in3n))
 
+* supply ramp for the transient
+alterparam ramp=1
+reset
+option temp=@TEMP
+
 save wake vdd xdut.det xdut.rep xdut.n4p xdut.n4n
 tran 2n 18.5u
 let flag = v(wake)/(v(vdd) + 1e-3)

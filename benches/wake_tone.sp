@@ -15,6 +15,11 @@ vclr clr_n 0 dc 0 pwl(0 0 4u 0 4.01u {vsup} 6.5u {vsup} 6.51u 0 6.7u 0 6.71u {vs
 set num_threads=1
 * @trim (v(xdut.out1p)-v(xdut.out1n))/(v(xdut.in3p)-v(xdut.in3n))
 
+* supply ramp for the transient
+alterparam ramp=1
+reset
+option temp=@TEMP
+
 save wake vdd xdut.det xdut.rep
 tran 2n 15u
 let flag = v(wake)/(v(vdd) + 1e-3)
@@ -26,7 +31,8 @@ let t_assert_us = (tflag - 4e-6)*1e6
 echo "figure t_assert_us = $&t_assert_us"
 
 * detector above replica, settled
-meas tran margin avg detmargin from=5.5u to=6.5u
+* The window starts 3 us into the tone, past the slowest corner's detector settling.
+meas tran margin avg detmargin from=7u to=7.9u
 echo "figure margin_mv = $&margin"
 
 * flag back after a clear while the tone is on

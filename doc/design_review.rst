@@ -129,5 +129,85 @@ Second review
    * - Independent check of two layout rules
      - The plan left LU.b and the wide-metal spacing to the kit's deck alone.
      - serious
-     - The layout script will measure both rules itself, with one planted violation of each.
-     - not built yet: waits for the drawn core (``signoff/pending``)
+     - ``layout/rules.py`` measures both rules on the drawn core, beside the kit's deck.
+     - ``make layout`` on the core, and ``tests/rules.test`` with a planted violation of LU.b and
+       of each spacing tier, two shapes in both orders and missing inputs
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 34 8 24 16
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Node common modes and the node 3 and node 4 cross path
+     - Nodes sit 75 to 150 mV from vcm on ss, and node 3's loop gain reads -119 at tt.
+     - serious
+     - One common-mode amplifier a node, with a proportional and an integrating path into one
+       diode. The fixed load bias takes the tail's finger width.
+     - the row cmfb_pm at every corner, ``trim.cm1_err_mv`` to ``trim.cm4_err_mv`` as the
+       project's own rows, and the start-up from a supply ramp at ss_cold (``doc/failures``)
+   * - Threshold chain
+     - The threshold, a current times an rppd, moves about 3 dB. Post-amp gain, replica common mode
+       and the input divider add to it.
+     - serious
+     - An absolute threshold at node 1, the post-amp gain held, the replica on the post-amp's
+       common mode and the input pole on the pin side.
+     - the rows wake_assert, quiet_2m5 and their mismatch rows, the threshold testbench's trips and
+       each wake testbench's ``margin_mv`` as the project's own rows
+   * - Trim range and drift
+     - Half a step, -40 C and 1.08 V stack to 5.1 % at ss_cold. The range reaches less than one step
+       past the spread.
+     - serious
+     - Not fixed. The trimmed f0 follows the supply by about 6 % at tt through the bias core (see
+       ``doc/failures``).
+     - the row f0, ``trim.drift_pct``, ``trim.trim_step_pct`` and ``trim.trim_least_step_pct`` as
+       the project's own rows
+   * - node4_resonance without the trim code
+     - At mid-code on ss the resonance falls to 87 MHz.
+     - serious
+     - The gyrator testbench trims the biquad around the extracted core first.
+     - the rows node4_resonance and node4_cap of the gyrator configuration
+   * - Interferer at the lower trip at the fast, hot, low-supply crossing
+     - At 105 C and 1.08 V the interferer's 10 MHz equivalent reaches 9.2 mV.
+     - serious
+     - Post-amp coupling corners near 2 MHz, and the interferer compared as its 10 MHz equivalent.
+     - ``threshold.trip_lo_over_int_db`` as the project's own row, quiet_2m5 and its mismatch rows,
+       and ``wake_2m5`` in the crossings run (``doc/crossings.rst``)
+   * - Ramped threshold testbench
+     - A 10 us ramp reads 12.5 and 11.1 mV trips as 14.0 and 9.6 mV.
+     - serious
+     - The threshold testbench ramps at two rates and extrapolates to zero rate.
+     - ``tests/threshold.test`` on the extrapolation arithmetic
+   * - Detector time constant untrimmed
+     - At 0.55 us a 1 dB crossing takes 1.21 us of a 1.2 us share.
+     - minor
+     - The delay and the ripple are checked at both ends of the corners.
+     - the row wake_assert at every corner and its mismatch rows
+   * - Planted wrong tap
+     - A wrong tap away from the codes in use moves no f0 or Qp row.
+     - minor
+     - The least step between codes is a row of its own, and the planted circuit fault swaps the
+       select lines of taps 6 and 7.
+     - ``trim.trim_least_step_pct`` and the fault ``trim_select_swapped``
+   * - Matching g6 with g7
+     - V1/Vin3 holds g8/g7, not g6.
+     - minor
+     - g7 and g8 are drawn as one cell placed twice in one orientation. Every input pair is
+       common-centroid.
+     - the drawn core (``layout/gyrator.tcl``), LVS of the gyrator configuration
+   * - One planted violation per rule
+     - A script that reports the first shape, or checks Metal1 only, passes one case a rule.
+     - minor
+     - A case for each spacing tier, two shapes in both orders, and missing inputs.
+     - ``tests/rules.test``
+   * - Mismatch of the detector-to-replica margin
+     - The margin's sigma is 8 mV over eight samples at tt, 0.8 dB at node 1.
+     - serious
+     - Detector and replica followers, threshold reference and comparator pair sized for matching.
+     - the mismatch rows at tt, ss_cold and ff_hot, and the sigma of ``margin_mv`` in the README

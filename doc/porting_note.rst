@@ -22,10 +22,12 @@ Changes
    * - The circuit is fully differential, and each negative sign of the single-ended schematic
        is a crossed pair (g3, g5 and g6's pair on node 3).
      - A real transconductor has no inverting output that costs nothing.
-   * - Every node has one common-mode loop, shared by all cells that drive it, and three quarters
-       of each load sit on a fixed bias.
+   * - Every node has one common-mode amplifier (``cmamp``) that steers a quarter of the load of
+       every cell on the node. Three quarters of each load sit on a fixed bias.
      - A differential node needs its common mode held, and parallel loops on one node can only be
-       judged together. The split load keeps the loop's second pole above its crossover.
+       judged together. The amplifier's integrating path gives a loop gain of 60 or more at DC,
+       which overrides the cross path between nodes 3 and 4 through the tails. The split load
+       keeps the pole at the load gates above the loop's crossover.
    * - C1 and C2 are two 2.375 pF cap_cmim halves across the node with opposite plates, plus
        0.5 pF a side to ground. C3 is 5 pF from each side of node 3 to ground.
      - Across the node, 4.75 pF counts twice, so each side sees the paper's 10 pF with half the

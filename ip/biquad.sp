@@ -6,18 +6,26 @@
 + cm1c cm1g cm2c cm2g cm3c cm3g cm4c cm4g g3units=1.84
 
 * node 1 cells
-xg1 vdd vss in1p in1n out1p out1n vbn vcm vcn cm1c cm1g gmcell units=2 strong=0
-xg5 vdd vss out2n out2p out1p out1n vbn vcm vcn cm1c cm1g gmcell units=4 strong=0
+xg1 vdd vss in1p in1n out1p out1n vbn vcn cm1g gmcell units=2 strong=0
+xg5 vdd vss out2n out2p out1p out1n vbn vcn cm1g gmcell units=4 strong=0
 
 * node 2 cells
 * g3 is two units less the output conductance of the 18 units on nodes 1 and 2 and the
 * post-amp's input, measured at typical, so that Qp is 2 there
-xg2 vdd vss out1p out1n out2p out2n vbn vcm vcn cm2c cm2g gmcell units=4 strong=0
-xg3 vdd vss out2n out2p out2p out2n vbn vcm vcn cm2c cm2g gmcell units={g3units} strong=0
-xg4 vdd vss in2p in2n out2p out2n vbn vcm vcn cm2c cm2g gmcell units=2 strong=0
+xg2 vdd vss out1p out1n out2p out2n vbn vcn cm2g gmcell units=4 strong=0
+xg3 vdd vss out2n out2p out2p out2n vbn vcn cm2g gmcell units={g3units} strong=0
+xg4 vdd vss in2p in2n out2p out2n vbn vcn cm2g gmcell units=2 strong=0
 
 * gyrator with g8 into node 2
-xgyr vdd vss in3p in3n n4p n4n out2p out2n vbn vcm vcn cm2c cm2g cm3c cm3g cm4c cm4g gyrator
+xgyr vdd vss in3p in3n n4p n4n n3p n3n out2p out2n vbn vcn cm2g cm3g cm4g gyrator
+
+* common-mode amplifiers, one a node
+* Each drives cmNc, and the level above ties cmNc to the load gates cmNg, so the cmfb testbench
+* can break every loop of a node at one point.
+xcm1 vdd vss out1p out1n vcm cm1c vbn cmamp ws=1.5u ciw=65u
+xcm2 vdd vss out2p out2n vcm cm2c vbn cmamp ws=1u ciw=65u
+xcm3 vdd vss n3p n3n vcm cm3c vbn cmamp ws=12u
+xcm4 vdd vss n4p n4n vcm cm4c vbn cmamp ws=1u ls=1u wi=0.5u li=1u ciw=55u
 
 * C1 and C2
 * 2.375 pF halves with opposite plates, so both sides carry the same plate parasitic. Each side

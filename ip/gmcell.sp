@@ -4,11 +4,10 @@
 * strong=0 runs the input pair at 13 uA a device a unit, gm/Id near 12. strong=1 runs the same
 * pair at 19.5 uA for the cells that must drive node 3 and node 4 at 40 MHz. Its gm is then about
 * 1.3 units, and its tail keeps 0.1 V beyond saturation, which a narrower pair at gm/Id 8 did not.
-* The common-mode amplifier drives cmc and the loads hang on cmg. Every cell that drives a node
-* shares one cmc and one cmg, and the level above ties the two, so a node has one common-mode
-* loop however many cells drive it. The cmfb testbench opens that loop between cmc and cmg.
-.subckt gmcell vdd vss inp inn outp outn vbn vcm vcn cmc cmg units=1 strong=0
-.param share={strong > 0.5 ? 3 : 2}
+* A quarter of each load hangs on cmg, which the node's common-mode amplifier drives. Every cell
+* on a node shares that cmg, so a node has one common-mode loop however many cells drive it.
+.subckt gmcell vdd vss inp inn outp outn vbn vcn cmg units=1 strong=0
+.param share={2 + strong}
 .param fingers={max(1, floor(units + 0.5))}
 
 * input pair
@@ -28,7 +27,7 @@ xcas2 outp vcn dn vss sg13_lv_nmos w={4u*units} l=0.5u ng={fingers}
 
 * loads
 * Three quarters of each load sits on the fixed bias pb and one quarter on cmg. The common-mode
-* loop then sees a quarter of the gate area, which keeps its second pole above its crossover.
+* loop then sees a quarter of the gate area, which keeps the pole at cmg above its crossover.
 * L=2u gives gds/Id near 0.05 /V, so A0 stays above 50 at ff_hot with the cascodes.
 xload1 outn pb vdd vdd sg13_lv_pmos w={3u*share*units} l=2u ng={max(1, floor(share*units + 0.5))}
 xload2 outp pb vdd vdd sg13_lv_pmos w={3u*share*units} l=2u ng={max(1, floor(share*units + 0.5))}
@@ -36,21 +35,9 @@ xtune1 outn cmg vdd vdd sg13_lv_pmos w={1u*share*units} l=2u ng=1
 xtune2 outp cmg vdd vdd sg13_lv_pmos w={1u*share*units} l=2u ng=1
 
 * fixed load bias
-* 6.5 uA into a diode of the loads' density, 9.75 uA a side a unit
-xpbd pb pb vdd vdd sg13_lv_pmos w=4u l=2u ng=1
-xpbs pb vbn vss vss sg13_lv_nmos w=4u l=2u ng=1
-
-* common-mode sense
-* Long narrow pairs keep their gm near 15 uS, so the loop crosses over well below the cmc pole.
-* Gates only on the outputs, so the sense does not load the differential signal.
-xcs1 vdd outp cs1 vss sg13_lv_nmos w=1u l=2u ng=1
-xcr1 cmc vcm cs1 vss sg13_lv_nmos w=1u l=2u ng=1
-xcs2 vdd outn cs2 vss sg13_lv_nmos w=1u l=2u ng=1
-xcr2 cmc vcm cs2 vss sg13_lv_nmos w=1u l=2u ng=1
-xct1 cs1 vbn vss vss sg13_lv_nmos w=4u l=2u ng=1
-xct2 cs2 vbn vss vss sg13_lv_nmos w=4u l=2u ng=1
-
-* common-mode diode
-* The sense tails deliver near 5.5 uA, and the tuning loads take a quarter of the load current
-xdiode cmc cmc vdd vdd sg13_lv_pmos w=3.4u l=2u ng=1
+* 13 uA into a diode of the loads' density, 9.75 uA a side a unit. The sink has the tail's
+* 8u finger, because a 4u finger carried 17 % less than the tail at ss_cold and starved the
+* fixed share.
+xpbd pb pb vdd vdd sg13_lv_pmos w=8u l=2u ng=1
+xpbs pb vbn vss vss sg13_lv_nmos w=8u l=2u ng=1
 .ends gmcell

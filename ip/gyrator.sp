@@ -2,7 +2,8 @@
 
 * g6 senses in3 - node 3 and drives node 4, g7 senses node 4 and drives node 3 across C3,
 * g8 senses node 4 and drives node 2 of the biquad. Node 4 carries no capacitor of its own.
-.subckt gyrator vdd vss in3p in3n n4p n4n o2p o2n vbn vcm vcn cm2c cm2g cm3c cm3g cm4c cm4g
+* The common-mode amplifiers of nodes 3 and 4 sit in the biquad and drive cm3g and cm4g.
+.subckt gyrator vdd vss in3p in3n n4p n4n n3p n3n o2p o2n vbn vcn cm2g cm3g cm4g
 
 * g6 pair on in3
 * four units at gm/Id 12, 52 uA a device
@@ -25,31 +26,16 @@ xg6l1 n4n g6pb vdd vdd sg13_lv_pmos w=48u l=2u ng=16
 xg6l2 n4p g6pb vdd vdd sg13_lv_pmos w=48u l=2u ng=16
 xg6u1 n4n cm4g vdd vdd sg13_lv_pmos w=16u l=2u ng=4
 xg6u2 n4p cm4g vdd vdd sg13_lv_pmos w=16u l=2u ng=4
-xg6pd g6pb g6pb vdd vdd sg13_lv_pmos w=4u l=2u ng=1
-xg6ps g6pb vbn vss vss sg13_lv_nmos w=4u l=2u ng=1
-
-* g6 common-mode sense
-xg6s1 vdd n4p g6s1 vss sg13_lv_nmos w=1u l=2u ng=1
-xg6r1 cm4c vcm g6s1 vss sg13_lv_nmos w=1u l=2u ng=1
-xg6s2 vdd n4n g6s2 vss sg13_lv_nmos w=1u l=2u ng=1
-xg6r2 cm4c vcm g6s2 vss sg13_lv_nmos w=1u l=2u ng=1
-xg6t1 g6s1 vbn vss vss sg13_lv_nmos w=4u l=2u ng=1
-xg6t2 g6s2 vbn vss vss sg13_lv_nmos w=4u l=2u ng=1
-xg6d cm4c cm4c vdd vdd sg13_lv_pmos w=3.4u l=2u ng=1
+xg6pd g6pb g6pb vdd vdd sg13_lv_pmos w=8u l=2u ng=1
+xg6ps g6pb vbn vss vss sg13_lv_nmos w=8u l=2u ng=1
 
 * g7 and g8
 * gm/Id 8, so each tail carries the 45 uA that C3 takes at 40 MHz with margin
-xg7 vdd vss n4p n4n n3p n3n vbn vcm vcn cm3c cm3g gmcell units=4 strong=1
-xg8 vdd vss n4p n4n o2p o2n vbn vcm vcn cm2c cm2g gmcell units=4 strong=1
+xg7 vdd vss n4p n4n n3p n3n vbn vcn cm3g gmcell units=4 strong=1
+xg8 vdd vss n4p n4n o2p o2n vbn vcn cm2g gmcell units=4 strong=1
 
 * C3
 * 5 pF a side to ground, 57.7 um square at 1.5 fF/um2
 xc3p n3p vss cap_cmim w=57.7u l=57.7u
 xc3n n3n vss cap_cmim w=57.7u l=57.7u
-
-* estimated wire loads
-cw4p n4p vss 8f
-cw4n n4n vss 8f
-cw3p n3p vss 15f
-cw3n n3n vss 15f
 .ends gyrator

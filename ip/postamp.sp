@@ -1,61 +1,75 @@
 * Devrez post-amplifier
 
-* Two AC-coupled differential stages with rppd loads. Each pair runs at the current density of
-* the bias block's reference device, so its gm tracks 1/R there and the stage gain is a ratio of
-* rppd resistors. The coupling corners sit below 1 MHz, so neither the biquad's offset nor the
-* first stage's reaches the detector.
-* refp and refn are a DC replica of the output load for the replica detector. One mirrored unit
-* runs down an rppd string whose total matches the output common mode, so the pair sits at that
-* common mode plus and minus Vth/2, with Vth = 2*rhalf*13 uA near 150 mV at typical.
-* refp also biases the gates of both stages, Vth/2 above the output common mode, which splits
-* the headroom between the input devices and the tails at every corner.
+* Each input device equals the bias block's reference device at its current, so gm tracks 1/R
+* there and each stage's gain is a ratio of rppd resistors. Three stages of 9 dB keep every load
+* drop near 0.3 V. Two stages of 13 dB left the second tail no headroom at 1.08 V.
+* The detector inputs and the replica's refp and refn hang off one rppd divider of the supply,
+* so the replica sits on the detector's input common mode and Vth = refp - refn is a fixed share
+* of vdd. The output coupling also keeps every stage's offset away from the detector.
 .subckt postamp vdd vss inp inn outp outn vbn refp refn
-.param rload=97u rhalf=23.2u rtop=171u
+.param rload=44.2u rin=306u rout=306u
+
+* stage gate bias
+* a quarter-stage dummy, so the gates sit at the stages' own output common mode
+xrg vdd vg vss rppd w=1u l={2*rload}
+xtg vg vbn vss vss sg13_lv_nmos w=4u l=1u ng=1
+xcg vg vss cap_cmim w=20u l=20u
 
 * input coupling
-* PLUS faces node 1 to keep the bottom-plate parasitic off the filter. 2 MOhm sets a corner
-* near 0.2 MHz and adds under 0.5 uS to node 1.
-xcin1 inp g1p cap_cmim w=18u l=18u
-xcin2 inn g1n cap_cmim w=18u l=18u
-xrin1 g1p refp vss rhigh w=0.5u l=676u
-xrin2 g1n refp vss rhigh w=0.5u l=676u
+* PLUS faces node 1 to keep the bottom-plate parasitic off the filter
+xcin1 inp g1p cap_cmim w=16u l=16u
+xcin2 inn g1n cap_cmim w=16u l=16u
+xrin1 g1p vg vss rppd w=0.5u l={rin}
+xrin2 g1n vg vss rppd w=0.5u l={rin}
 
 * first stage
-* two reference devices a side at twice the reference current, so gm is twice the reference gm
+* Two reference devices a side at twice the reference current. The stage gains multiply, so
+* the pairs and tails are sized for matching, with 4 um2 and 16 um2 of gate.
 xa1 d1n g1p s1 vss sg13_lv_nmos w=4u l=0.5u ng=2
 xa2 d1p g1n s1 vss sg13_lv_nmos w=4u l=0.5u ng=2
 xta s1 vbn vss vss sg13_lv_nmos w=16u l=1u ng=4
 xla1 vdd d1n vss rppd w=1u l={rload}
 xla2 vdd d1p vss rppd w=1u l={rload}
-* pole near 25 MHz with the loads
-xca d1p d1n cap_cmim w=10u l=10u
-
-* interstage coupling
-xcmid1 d1p g2p cap_cmim w=20u l=20u
-xcmid2 d1n g2n cap_cmim w=20u l=20u
-xrmid1 g2p refp vss rhigh w=0.5u l=169u
-xrmid2 g2n refp vss rhigh w=0.5u l=169u
+xca d1p d1n cap_cmim w=12u l=12u
 
 * second stage
-xb1 outn g2p s2 vss sg13_lv_nmos w=4u l=0.5u ng=2
-xb2 outp g2n s2 vss sg13_lv_nmos w=4u l=0.5u ng=2
+xb1 d2p d1n s2 vss sg13_lv_nmos w=4u l=0.5u ng=2
+xb2 d2n d1p s2 vss sg13_lv_nmos w=4u l=0.5u ng=2
 xtb s2 vbn vss vss sg13_lv_nmos w=16u l=1u ng=4
-xlb1 vdd outn vss rppd w=1u l={rload}
-xlb2 vdd outp vss rppd w=1u l={rload}
-xcb outp outn cap_cmim w=10u l=10u
+xlb1 vdd d2p vss rppd w=1u l={rload}
+xlb2 vdd d2n vss rppd w=1u l={rload}
+xcb d2p d2n cap_cmim w=12u l=12u
 
-* threshold reference string
-* One unit at half the load current, so the string totals twice the load resistance.
-xrt vdd refp vss rppd w=1u l={rtop}
-xrh1 refp cmo vss rppd w=1u l={rhalf}
-xrh2 cmo refn vss rppd w=1u l={rhalf}
-* half-scale copy of one input device, gate at the pairs' bias, so the sink sees the tails' Vds
-xtd refn refp sink vss sg13_lv_nmos w=2u l=0.5u ng=1
-xts sink vbn vss vss sg13_lv_nmos w=4u l=1u ng=1
+* third stage
+xc1 d3n d2p s3 vss sg13_lv_nmos w=4u l=0.5u ng=2
+xc2 d3p d2n s3 vss sg13_lv_nmos w=4u l=0.5u ng=2
+xtc s3 vbn vss vss sg13_lv_nmos w=16u l=1u ng=4
+xlc1 vdd d3n vss rppd w=1u l={rload}
+xlc2 vdd d3p vss rppd w=1u l={rload}
+xcc d3p d3n cap_cmim w=12u l=12u
+
+* output coupling
+* PLUS on the stage side
+xco1 d3p outp cap_cmim w=16u l=16u
+xco2 d3n outn cap_cmim w=16u l=16u
+xrb1 outp vb vss rppd w=0.5u l={rout}
+xrb2 outn vb vss rppd w=0.5u l={rout}
+
+* threshold divider
+* vb = 0.75 vdd and refp - refn = 0.141 vdd, about 4 uA
+xrtop vdd refp vss rppd w=0.5u l=106.4u
+xrth1 refp vb vss rppd w=0.5u l=41.6u
+xrth2 vb refn vss rppd w=0.5u l=41.6u
+xrbot refn vss vss rppd w=0.5u l=403.2u
+xcvb vb vss cap_cmim w=26u l=26u
 
 * estimated wire loads
 cw1 d1p vss 5f
 cw2 d1n vss 5f
-cw3 outp vss 5f
-cw4 outn vss 5f
+cw3 d2p vss 5f
+cw4 d2n vss 5f
+cw5 d3p vss 5f
+cw6 d3n vss 5f
+cw7 outp vss 5f
+cw8 outn vss 5f
 .ends postamp

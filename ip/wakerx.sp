@@ -7,20 +7,37 @@
 * bias
 xbias vdd vss trim3 trim2 trim1 trim0 vbn_f vbn_u vcm vcn bias
 
-* input coupling
-* 5 pF and 100 kOhm to vcm put the high-pass corner near 0.32 MHz, so the source may sit at any
-* common mode
-xcinp inp inap cap_cmim w=57.7u l=57.7u
-xcinn inn inan cap_cmim w=57.7u l=57.7u
-xrbp in3p vcm vss rhigh w=0.5u l=36u
-xrbn in3n vcm vss rhigh w=0.5u l=36u
-
 * input pole
-* 2 kOhm a side and 0.89 pF across in3 give 30 MHz with the 1 kOhm source, which holds node 4
-* under 100 mV for the 40 MHz interferer
-xrlp inap in3p vss rppd w=1u l=7.5u
-xrln inan in3n vss rppd w=1u l=7.5u
-xclp in3p in3n cap_cmim w=24.3u l=24.3u
+* 2 kOhm a side on the pin side of the coupling capacitors and 0.89 pF across give 30 MHz with
+* the 1 kOhm source, which holds node 4 under 100 mV for the 40 MHz interferer. Behind the
+* coupling capacitors the same capacitor formed a divider with them and took 2.6 dB from every
+* tone. The two halves face opposite ways, so both sides carry the same plate parasitic.
+xrlp inp pinp vss rppd w=1u l=7.5u
+xrln inn pinn vss rppd w=1u l=7.5u
+xclp1 pinp pinn cap_cmim w=17.2u l=17.2u
+xclp2 pinn pinp cap_cmim w=17.2u l=17.2u
+
+* input coupling
+* 5 pF and 100 kOhm to vcm3 put the high-pass corner near 0.32 MHz, so the source may sit at any
+* common mode. The top plate faces in3, where a plate parasitic would divide the signal.
+xcinp in3p pinp cap_cmim w=57.7u l=57.7u
+xcinn in3n pinn cap_cmim w=57.7u l=57.7u
+xrbp in3p vcm3 vss rhigh w=0.5u l=36u
+xrbn in3n vcm3 vss rhigh w=0.5u l=36u
+
+* input bias divider
+* 0.64 of vdd like vcm, from a 60 kOhm divider of its own. Charging the coupling capacitors from
+* vcm held vcm 200 mV low for 2 us after power-up at ss_cold, and the core's common modes, which
+* are referred to vcm, swung by 400 mV until it recovered.
+xd3low vcm3 vss vss rppd w=1u l=148u
+xd3top vdd vcm3 vss rppd w=1u l=83.4u
+xcvcm3 vcm3 vss cap_cmim w=26u l=26u
+
+* coupling precharge
+* While clr_n is low the pmos switches hold in3 on vcm3, so in3 settles within the clear that
+* follows power-up instead of through 100 kOhm. The flag is held clear meanwhile.
+xswp in3p clr_n vcm3 vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xswn in3n clr_n vcm3 vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
 * filter
 * receiver mode: in1 and in2 at vcm, band-pass from node 1

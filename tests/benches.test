@@ -82,13 +82,60 @@ test step-too-short {one code gives no step} -body {
     trim::worst_step {0 10.0e6}
 } -returnCodes error -match glob -result {*fewer than two*}
 
+test least-step-known {smallest rise, a falling step shows as negative} -body {
+    list [format %.2f [trim::least_step {0 10.0e6 1 10.4e6 2 10.6e6}]] \
+        [format %.2f [trim::least_step {0 10.0e6 1 9.8e6 2 10.4e6}]]
+} -result {1.92 -2.00}
+
+test least-step-both-orders {the least step is found wherever it lies} -body {
+    list [format %.2f [trim::least_step {0 10.0e6 1 10.1e6 2 10.5e6}]] \
+        [format %.2f [trim::least_step {0 10.0e6 1 10.4e6 2 10.504e6}]]
+} -result {1.00 1.00}
+
+test least-step-too-short {one code gives no step} -body {
+    trim::least_step {0 10.0e6}
+} -returnCodes error -match glob -result {*fewer than two*}
+
+# node 4 capacitance from two admittance points
+proc node4_log {c_side l_gyr f1 f2} {
+    set text ""
+    foreach f [list $f1 $f2] {
+        set w [expr {2 * acos(-1) * $f}]
+        set im [expr {$w * $c_side / 2.0 - 1.0 / ($w * $l_gyr)}]
+        append text "node4_y f=$f im=$im\n"
+    }
+    return $text
+}
+
+test node4-known {100 fF a side with 1 uH across, read back} -body {
+    format %.2f [bench::node4_cap_ff [node4_log 100e-15 1e-6 100e6 200e6]]
+} -result 100.00
+
+test node4-unequal-orders {the frequencies in either order give one answer} -body {
+    list [format %.1f [bench::node4_cap_ff [node4_log 175e-15 4e-7 100e6 200e6]]] \
+        [format %.1f [bench::node4_cap_ff [node4_log 175e-15 4e-7 200e6 100e6]]]
+} -result {175.0 175.0}
+
+test node4-one-point {a single point fails} -body {
+    bench::node4_cap_ff "node4_y f=100e6 im=1e-4\n"
+} -returnCodes error -match glob -result {*expected two*}
+
+test node4-garbled {an empty value fails} -body {
+    bench::node4_cap_ff "node4_y f=100e6 im=\nnode4_y f=200e6 im=1e-4\n"
+} -returnCodes error -match glob -result {*unreadable node 4*}
+
+test node4-inductive {a negative capacitance fails} -body {
+    bench::node4_cap_ff "node4_y f=100e6 im=1e-4\nnode4_y f=200e6 im=-1e-4\n"
+} -returnCodes error -match glob -result {*not positive*}
+
 # search lines
 test search-lines {the search steps sixteen codes at 1.2 V and 27 C} -body {
     set text [trim::search {v(a)/v(b)} 1.08 -40]
     list [regexp {foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} $text] \
         [regexp {alterparam vsup=1.2} $text] [regexp {option temp=27\n} $text] \
-        [regexp {alterparam vsup=1.08\nreset\noption temp=-40$} $text]
-} -result {1 1 1 1}
+        [regexp {alterparam vsup=1.08\nreset\noption temp=-40$} $text] \
+        [regexp {set trimf0best = "\$&trimf0"} $text]
+} -result {1 1 1 1 1}
 
 test search-garbled-vdd {a supply that is no number fails} -body {
     trim::search {v(a)} 1.2V 27

@@ -11,5 +11,7 @@ common-mode current on node 4. Node 4's common mode then moves the tail of g7, w
 Moving every vbn_f tail to L = 2 um and running g7 and g8 at the unit width did not break the path,
 and a 4 um tail cannot be mirrored from the 2 um reference without a large current error.
 
-Open. The row cmfb_pm stays pending. A cascoded or otherwise stiffer tail for g6's second pair,
-or a node 4 common-mode loop of higher gain, is the next step.
+Each node now has a common-mode amplifier of its own with an integrating path, and its loop
+transconductance is far above the tails' conductance. With every loop of a node broken together
+and the others closed, the DC loop gains read 60 to 550 and the least phase margin 49 degrees over
+tt, ss_cold and ff_hot (cmfb testbench, schematic), so the cross path no longer inverts the plant.
