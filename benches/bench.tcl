@@ -167,7 +167,8 @@ proc bench::node4_cap_ff {log} {
 # Put the run deck together
 #
 # Relative includes are resolved against the deck's folder, the line `* @trim RESPONSE`
-# becomes the trim search for the corner, and @TEMP and @VDD become the corner's values.
+# becomes the full trim search for the corner and `* @trim-bisect RESPONSE` the search by
+# bisection, and @TEMP and @VDD become the corner's values.
 proc bench::compose {deck header netlist corner vdd temp} {
     set folder [file dirname [file normalize $deck]]
     set handle [open $deck]
@@ -176,14 +177,17 @@ proc bench::compose {deck header netlist corner vdd temp} {
     set body [lrange [split $text \n] 1 end]
     set out [list "* [file rootname [file tail $deck]] at $corner" \
         ".include $header" ".include $netlist"]
-    set searched 0
+    set searched none
     set loops {}
     foreach line $body {
         if {[regexp -nocase {^\.include\s+(\S+)} $line -> path] && [file pathtype $path] eq "relative"} {
             set line ".include [file normalize [file join $folder $path]]"
         } elseif {[regexp {^\*\s*@trim\s+(.+)$} $line -> response]} {
             set line [trim::search $response $vdd $temp]
-            set searched 1
+            set searched full
+        } elseif {[regexp {^\*\s*@trim-bisect\s+(.+)$} $line -> response]} {
+            set line [trim::bisect $response $vdd $temp]
+            set searched bisect
         } elseif {[regexp {^\*\s*@loopgain\s+(.+)$} $line -> arguments]} {
             if {[llength $arguments] != 5} {
                 error "bench: @loopgain takes LABEL X Y SOURCE BREAK, not '$arguments'"
@@ -257,12 +261,17 @@ proc bench::run {deck} {
     if {[regexp -line {^\*\s*node4:} $source]} {
         dict set values c4_ff [format %.2f [node4_cap_ff $log]]
     }
-    if {$searched} {
+    if {$searched eq "full"} {
         set result [trim::check $log]
         puts stderr "bench $name: trim code [dict get $result pick]"
         dict set values trim_code [dict get $result pick]
         dict set values trim_step_pct [format %.3f [trim::worst_step [dict get $result f0]]]
         dict set values trim_least_step_pct [format %.3f [trim::least_step [dict get $result f0]]]
+    } elseif {$searched eq "bisect"} {
+        set result [trim::check $log 0]
+        puts stderr "bench $name: trim code [dict get $result pick], by bisection over\
+            [dict size [dict get $result f0]] codes"
+        dict set values trim_code [dict get $result pick]
     }
     dict for {figure value} $values {
         puts "$figure = $value"

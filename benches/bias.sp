@@ -22,10 +22,11 @@ xlm 0 vcm 0 0 sg13_lv_nmos w=50u l=2u ng=25
 xln 0 vcn 0 0 sg13_lv_nmos w=100u l=0.5u ng=25
 
 * tail mirrors
-* The drains sit where a gm cell's tail node sits, vcm less one input Vgs.
-vpf tail mf 0
-vpu tail mu 0
-etail tail 0 vdd 0 0.27
+* The drains sit where a gm cell's tail node sits, one input device under vcm.
+vpf tailf mf 0
+vpu tailu mu 0
+xsrcf vdd vcm tailf 0 sg13_lv_nmos w=2u l=0.5u ng=1
+xsrcu vdd vcm tailu 0 sg13_lv_nmos w=2u l=0.5u ng=1
 xmf mf vbn_f 0 0 sg13_lv_nmos w=8u l=2u ng=1
 xmu mu vbn_u 0 0 sg13_lv_nmos w=8u l=2u ng=1
 

@@ -16,7 +16,7 @@ rsn sn in3n 1k
 
 .control
 set num_threads=1
-* @trim (v(out1p)-v(out1n))/(v(in3p)-v(in3n))
+* @trim-bisect (v(out1p)-v(out1n))/(v(in3p)-v(in3n))
 
 * differential admittance of node 4 at the trimmed code
 alterparam inj=1

@@ -18,7 +18,7 @@ vgon gon 0 {vcore}
 
 .control
 set num_threads=1
-* @trim (v(out1p)-v(out1n))/(v(in3p)-v(in3n))
+* @trim-bisect (v(out1p)-v(out1n))/(v(in3p)-v(in3n))
 
 * unit transconductance and the ideal f0 with 10 pF a side
 ac dec 50 4meg 25meg

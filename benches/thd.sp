@@ -11,7 +11,7 @@ rsn sn in3n 1k
 
 .control
 set num_threads=1
-* @trim (v(out1p)-v(out1n))/(v(in3p)-v(in3n))
+* @trim-bisect (v(out1p)-v(out1n))/(v(in3p)-v(in3n))
 
 * settle 2 us, then ten periods for the Fourier analysis
 save out1p out1n

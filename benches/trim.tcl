@@ -47,8 +47,71 @@ proc trim::search {response vdd temp} {
     return [join $lines \n]
 }
 
+# Write the ngspice control lines of a search by bisection
+#
+# f0 rises with the code, which the trim bench checks at every corner (trim_rising), so the
+# code nearest the target lies at one end of the bracket that bisection leaves: f0 of the lower
+# end under the target, f0 of the upper end at or over it. Four to six runs in place of sixteen.
+# Each code it runs prints a trim_search line, as the full search does, and the pick is the
+# nearer end of the bracket, a tie to the lower code.
+proc trim::bisect {response vdd temp} {
+    variable codes
+    variable target
+    variable trim_vdd
+    variable trim_temp
+    foreach {name value} [list vdd $vdd temp $temp] {
+        if {![string is double -strict $value]} {
+            error "trim: $name is not a number: '$value'"
+        }
+    }
+    if {[string trim $response] eq ""} {
+        error "trim: no response expression"
+    }
+    set first [lindex $codes 0]
+    set last [lindex $codes end]
+    # One run of a code held in the variable trimcode, f0 left in trimf0
+    set run [list "  alterparam trim=\$trimcode" "  alterparam vsup=$trim_vdd" "  reset" \
+        "  option temp=$trim_temp" \
+        "  ac dec 50 4meg 25meg" \
+        "  let trimh = $response" \
+        "  let trimim = imag(trimh)" "  let trimf0 = 0" \
+        "  meas ac trimf0 when trimim=0 from=4meg to=25meg" \
+        "  echo \"trim_search code=\$trimcode f0=\$&trimf0\""]
+    set lines {}
+    lappend lines "set trimlo = $first" "set trimhi = $last" "set trimf0lo = 0" "set trimf0hi = 0"
+    lappend lines "while \$trimhi - \$trimlo > 1"
+    lappend lines "  let trimmid = floor((\$trimlo + \$trimhi)/2)" "  set trimcode = \"\$&trimmid\""
+    lappend lines {*}$run
+    lappend lines "  if trimf0 < $target"
+    lappend lines "    set trimlo = \$trimcode" "    set trimf0lo = \"\$&trimf0\""
+    lappend lines "  else"
+    lappend lines "    set trimhi = \$trimcode" "    set trimf0hi = \"\$&trimf0\""
+    lappend lines "  end"
+    lappend lines "end"
+    # The ends of the range have not run if the target lies beyond them
+    foreach end {lo hi} {
+        lappend lines "if \$trimf0$end = 0"
+        lappend lines "  set trimcode = \$trim$end"
+        lappend lines {*}$run
+        lappend lines "  set trimf0$end = \"\$&trimf0\""
+        lappend lines "end"
+    }
+    lappend lines "let trimdevlo = abs(\$trimf0lo - $target)" "let trimdevhi = abs(\$trimf0hi - $target)"
+    lappend lines "if trimdevhi < trimdevlo"
+    lappend lines "  set trimbest = \$trimhi" "  set trimf0best = \$trimf0hi"
+    lappend lines "else"
+    lappend lines "  set trimbest = \$trimlo" "  set trimf0best = \$trimf0lo"
+    lappend lines "end"
+    lappend lines "echo \"trim_pick code=\$trimbest\""
+    lappend lines "alterparam trim=\$trimbest" "alterparam vsup=$vdd" "reset"
+    lappend lines "option temp=$temp"
+    return [join $lines \n]
+}
+
 # Read the search results from an ngspice log
-proc trim::parse {log} {
+#
+# A full search must hold every code; a search by bisection (full 0) at least two.
+proc trim::parse {log {full 1}} {
     variable codes
     set found [dict create]
     set pick {}
@@ -70,10 +133,14 @@ proc trim::parse {log} {
             }
         }
     }
-    foreach code $codes {
-        if {![dict exists $found $code]} {
-            error "trim: code $code missing from the search"
+    if {$full} {
+        foreach code $codes {
+            if {![dict exists $found $code]} {
+                error "trim: code $code missing from the search"
+            }
         }
+    } elseif {[dict size $found] < 2} {
+        error "trim: the bisection ran [dict size $found] codes, fewer than two"
     }
     if {$pick eq ""} {
         error "trim: the search picked no code"
@@ -109,8 +176,8 @@ proc trim::pick {f0_by_code {goal ""}} {
 }
 
 # Check the session's own pick against this procedure's
-proc trim::check {log} {
-    set result [parse $log]
+proc trim::check {log {full 1}} {
+    set result [parse $log $full]
     set expected [pick [dict get $result f0]]
     if {$expected != [dict get $result pick]} {
         error "trim: ngspice picked code [dict get $result pick], the procedure picks $expected"

@@ -8,7 +8,7 @@ vclr clr_n 0 dc 0 pwl(0 0 4u 0 4.01u {vsup})
 
 .control
 set num_threads=1
-* @trim (v(xdut.out1p)-v(xdut.out1n))/(v(xdut.in3p)-v(xdut.in3n))
+* @trim-bisect (v(xdut.out1p)-v(xdut.out1n))/(v(xdut.in3p)-v(xdut.in3n))
 
 * supply ramp for the transient
 alterparam ramp=1

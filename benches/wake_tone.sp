@@ -13,7 +13,7 @@ vclr clr_n 0 dc 0 pwl(0 0 4u 0 4.01u {vsup} 6.5u {vsup} 6.51u 0 6.7u 0 6.71u {vs
 
 .control
 set num_threads=1
-* @trim (v(xdut.out1p)-v(xdut.out1n))/(v(xdut.in3p)-v(xdut.in3n))
+* @trim-bisect (v(xdut.out1p)-v(xdut.out1n))/(v(xdut.in3p)-v(xdut.in3n))
 
 * supply ramp for the transient
 alterparam ramp=1
@@ -21,7 +21,9 @@ reset
 option temp=@TEMP
 
 save wake vdd xdut.det xdut.rep
-tran 2n 15u
+* 1 ns steps at most: with the 2 ns default, ngspice stopped on "timestep too small" at the
+* comparator's edge at ff_hot (doc/failures/wake-tone-timestep.rst)
+tran 2n 15u 0 1n
 let flag = v(wake)/(v(vdd) + 1e-3)
 let detmargin = 1000*(v(xdut.det) - v(xdut.rep))
 

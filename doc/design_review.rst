@@ -87,7 +87,10 @@ Review of the plan
      - About 37 whole-circuit transients and a trim search in each testbench that needs the code.
      - minor
      - Each testbench saves only the nets it measures and searches with one AC analysis a code.
-     - ``.ci/run`` prints each testbench's wall time
+       The trim testbench steps all 16 codes; the others bisect on the rising code (four to six
+       AC analyses).
+     - ``.ci/run`` prints each testbench's wall time; ``tests/benches.test`` runs the bisection
+       in ngspice on a resonator of known f0 and checks that it picks what the full search picks
 
 Second review
 -------------

@@ -3,11 +3,11 @@
 * The reference device m1 is diode-connected through the tap string: the string carries the core
 * current from top to foot, m1's gate sits on the selected tap and m2's gate on the foot, so
 * Vgs(m1) - Vgs(m2) = I*R(tap). The tap switches only reach m1's gate and carry no bias current.
-* Tap k lies rmid*ratio^(8-k) above the foot. At gm/Id near 12 the gm of m1 follows R^-0.75
-* rather than 1/R, so a resistance ratio of 1.0485 gives gm steps near 3.6 % and code 15 reaches
-* 1.28 times mid-scale. rmid puts the filter's mid-scale f0 near 10 MHz at typical.
+* Tap k lies rmid*ratio^(8-k) above the foot. With m2 cascoded the gm of m1 follows R^-0.9, so
+* a resistance ratio of 1.045 gives f0 steps of 3.5 to 3.9 % and the range reaches from code 14
+* at ss to code 3 at ff. rmid puts the filter's mid-scale f0 near 10 MHz at typical.
 .subckt bias vdd vss trim3 trim2 trim1 trim0 vbn_f vbn_u vcm vcn
-+ rmid=6.56k ratio=1.0485
++ rmid=6.33k ratio=1.045
 * rppd w=4u segments, lengths from R = 64.8 ohm/um * l + 17.5 ohm at typical
 * W=4u keeps the head resistance of the 16 segments near 4 % of the mid tap.
 .param sheet=64.806 head=17.5
@@ -15,16 +15,27 @@
 .param lbase={(rmid*pow(ratio,-7)-head)/sheet*1u}
 
 * trimmed core mirror
-* L=2u for gds/Id near 0.05 /V, so the 1:1 ratio holds over the 0.15 V of Vsd difference
-xp1f f0 pg_f vdd vdd sg13_lv_pmos w=4u l=2u ng=1
-xp2f pg_f pg_f vdd vdd sg13_lv_pmos w=4u l=2u ng=1
-xp3f vbn_f pg_f vdd vdd sg13_lv_pmos w=4u l=2u ng=1
+* L=4u for low gds, so the 1:1 ratio holds while p1's Vsd follows the supply and p2's does not.
+* W=32u keeps Vsg near 0.55 V, so m2 and its cascode fit under pg_f at 1.08 V.
+xp1f f0 pg_f vdd vdd sg13_lv_pmos w=32u l=4u ng=2
+xp2f pg_f pg_f vdd vdd sg13_lv_pmos w=32u l=4u ng=2
+xp3f vbn_f pg_f vdd vdd sg13_lv_pmos w=32u l=4u ng=2
 
 * trimmed core pair
 * m1 equals the gm cell input device and m2 is four of them. With the tap on m1's gate the
 * loop gain around the mirror stays negative (-0.05 to -0.45), so the core settles without ringing.
 xm1f foot_f sel_f vss vss sg13_lv_nmos w=2u l=0.5u ng=1
-xm2f pg_f foot_f vss vss sg13_lv_nmos w=8u l=0.5u ng=4
+xm2f d2_f foot_f vss vss sg13_lv_nmos w=8u l=0.5u ng=4
+
+* trimmed core cascode
+* m2's drain followed the supply through pg_f, and at L=0.5u its output conductance moved the
+* current ratio that sets gm (f0 -6.7 % to +5.9 % over 1.08 to 1.32 V). mc holds m2's drain one
+* Vgs up, near m1's own Vds. Its gate comes from a quarter-current leg of two diodes at m2's
+* density, the lower one twice as wide so that m2's drain sits a little under Vgs for headroom.
+xmcf pg_f vbc_f d2_f vss sg13_lv_nmos w=8u l=0.5u ng=4
+xp4f vbc_f pg_f vdd vdd sg13_lv_pmos w=8u l=4u ng=1
+xb1f vbc_f vbc_f sb_f vss sg13_lv_nmos w=2u l=0.5u ng=1
+xb2f sb_f sb_f vss vss sg13_lv_nmos w=4u l=0.5u ng=1
 
 * trimmed core compensation
 * m1 is closed around its own gate through the string and four series switches. The foot sees
@@ -137,11 +148,15 @@ xd1p c1 trim3_b sel_f vdd sg13_lv_pmos w=4u l=0.13u ng=1
 
 * untrimmed core
 * a copy of the trimmed core with tap 8 wired to m1
-xp1u top_u pg_u vdd vdd sg13_lv_pmos w=4u l=2u ng=1
-xp2u pg_u pg_u vdd vdd sg13_lv_pmos w=4u l=2u ng=1
-xp3u vbn_u pg_u vdd vdd sg13_lv_pmos w=4u l=2u ng=1
+xp1u top_u pg_u vdd vdd sg13_lv_pmos w=32u l=4u ng=2
+xp2u pg_u pg_u vdd vdd sg13_lv_pmos w=32u l=4u ng=2
+xp3u vbn_u pg_u vdd vdd sg13_lv_pmos w=32u l=4u ng=2
 xm1u foot_u u8 vss vss sg13_lv_nmos w=2u l=0.5u ng=1
-xm2u pg_u foot_u vss vss sg13_lv_nmos w=8u l=0.5u ng=4
+xm2u d2_u foot_u vss vss sg13_lv_nmos w=8u l=0.5u ng=4
+xmcu pg_u vbc_u d2_u vss sg13_lv_nmos w=8u l=0.5u ng=4
+xp4u vbc_u pg_u vdd vdd sg13_lv_pmos w=8u l=4u ng=1
+xb1u vbc_u vbc_u sb_u vss sg13_lv_nmos w=2u l=0.5u ng=1
+xb2u sb_u sb_u vss vss sg13_lv_nmos w=4u l=0.5u ng=1
 * 4u/1u per 13 uA, the unit the post-amplifier, detectors and comparator mirror
 xn_u vbn_u vbn_u vss vss sg13_lv_nmos w=4u l=1u ng=1
 xcfootu foot_u vss cap_cmim w=37u l=37u
@@ -186,10 +201,12 @@ xckick vdd kick cap_cmim w=20u l=20u
 xcrun run vss cap_cmim w=20u l=20u
 
 * common-mode divider
-* 300 kOhm of rppd (4 uA) with taps at 0.64 and 0.80 of vdd
+* 300 kOhm of rppd (4 uA) with taps at 0.64 and 0.84 of vdd. vcn at 0.84 rather than 0.80 gives
+* the input pairs 0.27 V of Vds, because at 0.23 V their gds took a share of the signal current
+* from the cascodes that grew at 105 C (a lone cell's gm -5.5 % from 27 C, -3.9 % at 0.84).
 xdlow vcm vss vss rppd w=0.5u l=377.9u
-xdmid vcn vcm vss rppd w=0.5u l=94.5u
-xdtop vdd vcn vss rppd w=0.5u l=118.1u
+xdmid vcn vcm vss rppd w=0.5u l=118.1u
+xdtop vdd vcn vss rppd w=0.5u l=94.5u
 
 * divider decoupling
 * about 1 pF each puts the divider poles near 2 and 3 MHz, under the 10 MHz signal band

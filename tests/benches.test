@@ -145,6 +145,52 @@ test search-no-response {an empty response fails} -body {
     trim::search {} 1.2 27
 } -returnCodes error -match glob -result {*no response*}
 
+# search by bisection, run in ngspice on a resonator whose f0 is f0base*1.04^code
+proc bisect_run {f0base {mode bisect}} {
+    set dir [file join $::here .. build tests bisect_${mode}_$f0base]
+    file delete -force $dir
+    file mkdir $dir
+    set deck [string map [list f0base=8e6 f0base=$f0base] [read_case trim_rlc.sp]]
+    if {$mode eq "bisect"} {
+        set search [trim::bisect {v(a)} 1.2 27]
+    } else {
+        set search [trim::search {v(a)} 1.2 27]
+    }
+    set log [bench::simulate $dir trim_rlc tt "$deck\n$search\n.endc\n.end\n"]
+    return [trim::check $log [expr {$mode ne "bisect"}]]
+}
+
+test bisect-middle {bisection picks the nearest code, 6 (10.12 MHz against 9.73), in six runs or fewer} -body {
+    set result [bisect_run 8e6]
+    list [dict get $result pick] [expr {[dict size [dict get $result f0]] <= 6}]
+} -result {6 1}
+
+test bisect-agrees {bisection and the full search pick the same code} -body {
+    list [dict get [bisect_run 7.3e6] pick] [dict get [bisect_run 7.3e6 full] pick]
+} -result {8 8}
+
+test bisect-low-end {a target under every code's f0 gives code 0} -body {
+    dict get [bisect_run 11e6] pick
+} -result 0
+
+test bisect-high-end {a target over every code's f0 gives code 15} -body {
+    dict get [bisect_run 5e6] pick
+} -result 15
+
+test bisect-one-code {a bisection log with one code fails} -body {
+    trim::parse "trim_search code=7 f0=9.9e6\ntrim_pick code=7\n" 0
+} -returnCodes error -match glob -result {*fewer than two*}
+
+test bisect-lines {the bisection runs at 1.2 V and 27 C and leaves the corner's supply} -body {
+    set text [trim::bisect {v(a)/v(b)} 1.08 -40]
+    list [regexp {while \$trimhi - \$trimlo > 1} $text] [regexp {alterparam vsup=1.2} $text] \
+        [regexp {alterparam vsup=1.08\nreset\noption temp=-40$} $text]
+} -result {1 1 1}
+
+test bisect-garbled-temp {a temperature that is no number fails} -body {
+    trim::bisect {v(a)} 1.2 cold
+} -returnCodes error -match glob -result {*temp is not a number*}
+
 # figures printed by a run
 test figures-read {two figures read back} -body {
     bench::figures "x\nfigure f0_mhz = 10.02\nfigure qp = 1.98\n" {f0_mhz qp}
