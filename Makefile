@@ -7,7 +7,7 @@ WAKE := wake_tone wake_2m5 wake_40m wake_idle
 BLOCKS := gmcell postamp detector comparator bias_trim porting
 CORNER ?= tt
 
-.PHONY: all setup sim sim-mc crossings test unit signoff blocks $(BLOCKS) sizing clean
+.PHONY: all setup sim sim-mc threshold-mc crossings test unit signoff blocks $(BLOCKS) sizing clean
 
 all: test
 
@@ -34,6 +34,10 @@ sim: setup
 # Run the wake testbenches with their mismatch samples, about 15 minutes on 8 cores
 sim-mc: setup
 	$(SIGNOFF) sim signoff/devrez.toml $(WAKE) --out build/sim-mc
+
+# Run the threshold chain with eight mismatch samples at typical, outside the sign-off
+threshold-mc: setup
+	$(SIGNOFF) sim benches/threshold_mc.toml threshold --out build/threshold-mc
 
 # Run the block testbenches once at the crossings of the supply, temperature and passive ranges
 CROSSINGS := gmcell postamp detector comparator bias_trim trim cmfb threshold

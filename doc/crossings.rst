@@ -16,9 +16,9 @@ ss_passive_low      ss       1.08 V  -40 C   bcs
 ff_passive_high     ff       1.32 V  105 C   wcs
 ==================  =======  ======  ======  ==============
 
-Every figure below comes from the schematic. The core's testbenches (gmcell, bias_trim, trim,
-cmfb) ran on commit 85bdec5, the threshold chain's (postamp, detector, comparator, threshold) on
-commit 6a60e33, and wake_2m5 on commit 4cea6b5.
+Every figure below comes from the schematic, in one run of ``make crossings`` on commit 52a6254
+(the bias core with its cascode; the block testbenches, the trim, common-mode and threshold
+testbenches of the core, and wake_2m5).
 
 Results
 -------
@@ -26,40 +26,48 @@ Results
 ===================================  ============  ==========  ==============  ===============
 Figure                               ss_cold_high  ff_hot_low  ss_passive_low  ff_passive_high
 ===================================  ============  ==========  ==============  ===============
-trim: f0 after trim (MHz)            **11.25**     **8.60**    9.57            **9.40**
-trim: drift from trim point (%)      **+12.0**     **-13.5**   **-5.2**        **-4.7**
-trim: code                           15            1           5               11
-trim: Qp                             2.03          1.68        2.01            1.69
-trim: gain at f0                     1.06          0.90        1.05            0.90
-trim: worst node common mode (mV)    2.4           -4.2        2.3             -4.4
-cmfb: least phase margin (deg)       **44.7**      86.9        50.5            64.7
-gmcell: A0                           138           24          109             47
-gmcell: common-mode error (mV)       2.4           -12.1       2.1             0.6
-bias_trim: low and high ratio        0.74, 1.30    0.76, 1.19  0.74, 1.30      0.76, 1.26
-postamp: gain at 10 MHz (dB)         28.6          23.5        24.1            27.7
-postamp: 40 MHz rejection (dB)       12.1          7.3         7.3             11.9
-detector: time constant (us)         0.54          0.38        0.37            0.56
-comparator: hysteresis (mV)          5.0 to 7.2    2.4 to 7.7  3.7 to 5.9      6.6 to 9.4
-threshold: upper trip (mV)           11.4          15.6        15.6            11.9
-threshold: lower trip (mV)           10.2          13.5        14.0            10.5
+trim: f0 after trim (MHz)            **10.56**     **9.36**    9.73            9.53
+trim: drift from trim point (%)      **+4.4**      **-8.0**    -2.4            **-3.7**
+trim: code                           14            3           4               12
+trim: Qp                             2.04          **1.62**    2.02            **1.66**
+trim: gain at f0                     1.06          0.87        1.06            0.88
+trim: least step (%)                 3.75          3.55        **0.0**         3.68
+trim: worst node common mode (mV)    2.4           -6.9        2.3             -3.9
+cmfb: least phase margin (deg)       **44.0**      88.3        51.6            59.7
+gmcell: A0                           141           22          105             42
+gmcell: common-mode error (mV)       2.4           -14.8       2.0             1.0
+bias_trim: low and high ratio        0.73, 1.32    0.74, 1.27  0.72, 1.33      0.74, 1.30
+postamp: gain at 10 MHz (dB)         27.6          23.8        25.3            26.5
+postamp: 40 MHz rejection (dB)       12.2          7.3         7.3             12.0
+comparator: hysteresis (mV)          5.0 to 7.1    2.3 to 7.7  3.8 to 6.0      6.6 to 9.3
+threshold: upper trip (mV)           13.0          15.1        13.3            13.8
+threshold: lower trip (mV)           11.7          13.1        11.9            12.2
 threshold: lower trip over
-interferer (dB)                      4.1           9.5         10.1            4.1
+interferer (dB)                      5.3           9.2         8.7             5.5
 ===================================  ============  ==========  ==============  ===============
 
-wake_2m5 at ff_hot_low keeps the flag at 9.0e-6 of the supply with the replica 20.7 mV over the
-detector, code 1.
+wake_2m5 at ff_hot_low keeps the flag at 9.0e-6 of the supply with the replica 21.0 mV over the
+detector, code 3.
 
 Figures in bold miss the limit that applies at the sign-off corners. The threshold chain holds its
-trip window at every crossing, because the threshold is a ratio of the supply and the post-amp
-gain falls where the supply does.
+trip window at every crossing.
 
 Misses
 ------
 
-The trimmed f0 misses at three crossings and the drift from the trim point is far over its
-2.8 % budget at all four. The cause is the constant-gm bias core: the trimmed f0 follows the
-supply by about 6 % over 1.08 to 1.32 V at tt and falls with temperature (see
-``doc/failures/bias-supply-sensitivity.rst``). At the sign-off corners the two effects partly
-cancel. The gm cell's A0 falls to 24 at the fast, hot, low-supply crossing, under the 50 the
-porting note assumes, and Qp falls to 1.68 there. The common-mode loop of node 2 has 44.7 degrees
-at ss_cold_high. Each miss is listed in ``signoff/pending``.
+The trimmed f0 misses at two crossings, by 0.06 MHz at ss_cold_high and 0.14 MHz at ff_hot_low,
+and the drift from the trim point is over its 2.8 % budget at three. The bias core no longer moves
+with the supply (doc/failures/bias-supply-sensitivity.rst, attempt 3); what remains is the gm
+cells' own supply and temperature terms, which partly cancel at the sign-off corners, where the
+cold corner has the low supply, and add at the crossings. Qp falls to 1.62 at ff_hot_low and 1.66
+at ff_passive_high, because the gm cell's A0 falls to 22 and 42 there, under the 50 the porting
+note assumes. The common-mode loop of node 2 has 44.0 degrees at ss_cold_high.
+
+At ss_passive_low the trim testbench read the same f0, 14.467 MHz, at codes 14 and 15 at 1.2 V
+and 27 C, so its least step is zero. The picked code there is 4, and the sign-off corners step
+by 3.5 % or more at every code. The cause has not been found yet; it is listed in
+``signoff/pending``.
+
+The earlier run of these crossings, on the bias core without its cascode, gave f0 of 11.25 MHz at
+ss_cold_high, 8.60 MHz at ff_hot_low and 9.40 MHz at ff_passive_high (drift +12.0, -13.5, -5.2
+and -4.7 %), and 44.7 degrees at ss_cold_high.

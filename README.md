@@ -21,34 +21,34 @@ detector, and a hysteretic comparator set a reset-dominant flag latch.
 
 ## Results
 
-The figures below come from the run `signoff run signoff/devrez.toml` of commit 4cea6b5 on
+The figures below come from the run `signoff run signoff/devrez.toml` of commit 52a6254 on
 2026-12-24, with the gyrator core extracted from its drawn layout (C only) and every other block
 as schematic, unless a row says otherwise. The gyrator configuration's two rows come from
-`signoff sim signoff/gyrator.toml gyrator` of commit a9adf68, on the extracted core, where its DRC
-shows zero errors and LVS matches. Rows that are not met stand in `signoff/pending` with their
-reasons. Mismatch rows use eight fixed-seed samples.
+`signoff run signoff/gyrator.toml` of the same commit, on the extracted core, where DRC shows zero
+errors and LVS matches. Rows that are not met stand in `signoff/pending` with their reasons.
+Mismatch rows use eight fixed-seed samples.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| f0 after trim | 9.5 to 10.5 MHz | 9.92 (code 8) | 9.70 (code 15) | 9.67 (code 1) | met |
-| f0 at mid-scale code | reported | 9.92 | 7.54 | 11.78 | reported |
-| Qp | 1.7 to 2.3 | 1.94 | 1.99 | 1.80 | met |
-| f0 shift with 100 fF on node 4 | at most 2 % | 0.003 | 0.002 | 0.007 | met |
-| THD, 60 mV at 10 MHz | at most -40 dB | -58.2 | -53.7 | -62.5 | met |
-| THD stretch | at most -46 dB | -58.2 | -53.7 | -62.5 | met |
-| Output noise, 5 to 20 MHz (from .noise) | stretch, 120 uVrms | 132 | 112 | 153 | missed at tt and ff_hot |
-| Wake delay, 25 mV tone | at most 2 us | 0.54 | 0.75 | 0.54 | met |
-| Wake delay under mismatch | at most 2 us | 0.47 to 0.60 | 0.59 to 0.95 | 0.48 to 0.60 | met |
+| f0 after trim | 9.5 to 10.5 MHz | 9.86 (code 8) | 9.98 (code 14) | 9.90 (code 3) | met |
+| f0 at mid-scale code | reported | 9.86 | 7.85 | 11.76 | reported |
+| Qp | 1.7 to 2.3 | 1.95 | 1.99 | 1.73 | met |
+| f0 shift with 100 fF on node 4 | at most 2 % | 0.003 | 0.002 | 0.009 | met |
+| THD, 60 mV at 10 MHz | at most -40 dB | -58.0 | -54.8 | -64.5 | met |
+| THD stretch | at most -46 dB | -58.0 | -54.8 | -64.5 | met |
+| Output noise, 5 to 20 MHz (from .noise) | stretch, 120 uVrms | 132 | 112 | 149 | missed at tt and ff_hot |
+| Wake delay, 25 mV tone | at most 2 us | 0.56 | 0.69 | 0.61 | met |
+| Wake delay under mismatch | at most 2 us | 0.50 to 0.73 | 0.59 to 1.01 | 0.54 to 0.81 | met |
 | Flag, 60 mV at 2.5 MHz | at most 0.1 of vdd | 3e-7 | 4e-7 | 7e-6 | met |
-| Flag, 2.5 MHz, mismatch | at most 0.1 of vdd | under 4e-7 | under 5e-7 | under 8e-6 | met |
+| Flag, 2.5 MHz, mismatch | at most 0.1 of vdd | under 4e-7 | under 5e-7 | under 1.1e-5 | met |
 | Flag, 60 mV at 40 MHz | at most 0.1 of vdd | 4e-7 | 4e-7 | 7e-6 | met |
 | Flag, no input | at most 0.1 of vdd | 3e-7 | 2e-7 | 7e-6 | met |
 | Flag, no input, mismatch | at most 0.1 of vdd | under 3e-7 | | | met |
-| Supply current, idle | at most 2.2 mA | 1.77 | | | met |
-| Common-mode phase margin | at least 45 deg | 54.9 | 49.5 | 72.9 | met |
-| Bias start-up current | at least 2 uA | 17.4 | 10.4 | 28.3 | met |
-| Node 4 resonance (gyrator) | at least 100 MHz | 117.3 | 122.1 | 103.0 | met on the extracted core, listed in pending because the blocks around it are schematic |
-| Node 4 capacitance a side (gyrator) | stretch, 175 fF | 177 | 173 | 195 | missed at tt and ff_hot |
+| Supply current, idle | at most 2.2 mA | 1.73 | | | met |
+| Common-mode phase margin | at least 45 deg | 54.4 | 51.1 | 71.0 | met |
+| Bias start-up current | at least 2 uA | 16.9 | 11.0 | 26.7 | met |
+| Node 4 resonance (gyrator) | at least 100 MHz | 117.2 | 125.7 | 101.0 | met on the extracted core, listed in pending because the blocks around it are schematic |
+| Node 4 capacitance a side (gyrator) | stretch, 175 fF | 177 | 173 | 216 | missed at tt and ff_hot |
 | Model f0 against transistors | at most 2 % | | | | pending: no model yet |
 | Logic bench, reset, flow slack and violations | 0 | | | | pending: no flag logic yet |
 
@@ -56,24 +56,28 @@ The project's own rows, from the same run:
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Node common modes against vcm, nodes 1 to 4 | within 25 mV | 0.8 to 1.9 | 1.0 to 2.5 | 0.0 to 1.6 | met |
-| Gain from in3 to node 1 at f0 | 0.85 to 1.15 | 1.04 | 1.05 | 0.97 | met |
-| Largest trim step | under 4 % | 3.44 | 3.53 | 3.34 | met |
-| Least trim step (f0 rises with the code) | at least 0.5 % | 3.11 | 3.21 | 2.93 | met |
-| Drift from the trim point | within 2.8 % | 0.01 | -3.29 | -2.55 | pending at ss_cold |
-| Upper trip at node 1 | at most 17.4 mV | 12.35 | 13.84 | 13.99 | met |
-| Lower trip at node 1 | at least 8.8 mV | 10.94 | 12.38 | 12.27 | met |
-| Lower trip over the interferer | at least 1 dB | 6.10 | 5.72 | 8.65 | met |
-| Detector over replica, 25 mV tone | at least 10 mV | 50.5 | 33.5 | 33.2 | met |
-| Replica over detector, 2.5 MHz, 40 MHz, idle | at least 10 mV | 29.8, 42.4, 43.8 | 30.2, 43.9, 45.9 | 28.4, 37.2, 38.8 | met |
+| Node common modes against vcm, nodes 1 to 4 | within 25 mV | 0.9 to 1.9 | 0.8 to 2.5 | -0.1 to 1.6 | met |
+| Gain from in3 to node 1 at f0 | 0.85 to 1.15 | 1.04 | 1.05 | 0.94 | met |
+| Largest trim step | under 4 % | 3.88 | 3.95 | 3.82 | met |
+| Least trim step (f0 rises with the code) | at least 0.5 % | 3.71 | 3.75 | 3.55 | met |
+| Drift from the trim point | within 2.8 % | 0.00 | -1.30 | -2.56 | met |
+| Upper trip at node 1 | at most 17.4 mV | 12.90 | 12.63 | 15.04 | met |
+| Lower trip at node 1 | at least 8.8 mV | 11.43 | 11.29 | 13.23 | met |
+| Lower trip over the interferer | at least 1 dB | 6.49 | 4.92 | 9.31 | met |
+| Detector over replica, 25 mV tone | at least 10 mV | 46.8 | 41.7 | 24.6 | met |
+| Replica over detector, 2.5 MHz, 40 MHz, idle | at least 10 mV | 30.6, 42.7, 44.1 | 28.6, 43.3, 45.5 | 30.5, 38.0, 39.4 | met |
 | Flag back after a clear during the tone | at least 0.9 | 0.999 | 0.999 | 0.999 | met |
-| Flag after the tone ends and a 2 us clear | at most 0.1 | 3e-7 | 2e-7 | 7e-6 | met |
+| Flag after the tone ends and a 2 us clear | at most 0.1 | 2e-7 | 2e-7 | 7e-6 | met |
 
-Over the eight samples at tt, the detector-to-replica margin has a sigma of 2.9 mV with the
-2.5 MHz interferer and 1.6 mV with no input. With the 25 mV tone it is 10.1 mV, because the tone
-sits far above the threshold and its margin follows the post-amplifier's gain, whose sigma is
-0.6 dB. wake_40m prints the peak of node 4: 67 mV at tt, 61 mV at ss_cold and 79 mV at
-ff_hot. The crossings of the ranges are recorded in `doc/crossings.rst`.
+Over the eight samples at tt, the detector-to-replica margin has a sigma of 2.7 mV with the
+2.5 MHz interferer (28.8 to 37.0 mV) and 1.5 mV with no input. With the 25 mV tone it is 9.8 mV
+(26.5 to 56.5 mV), because the tone sits far above the threshold and its margin follows the
+post-amplifier's gain. At the ends the tone's margin spans 18.1 to 53.7 mV at ss_cold and 12.6 to
+29.1 mV at ff_hot over the eight samples, and the 2.5 MHz margin 25.6 to 37.2 and 28.9 to
+35.1 mV. The post-amplifier's gain at 10 MHz is 26.35 dB at tt, 25.96 dB at ss_cold and 25.62 dB
+at ff_hot (threshold testbench, same run); over eight mismatch samples at tt it spans 24.85 to
+27.07 dB, a sigma of 0.77 dB (`make threshold-mc` on commit 52a6254, schematic). wake_40m prints the peak of node 4: 67 mV at tt, 59 mV
+at ss_cold and 77 mV at ff_hot. The crossings of the ranges are recorded in `doc/crossings.rst`.
 
 ## Ports
 
@@ -95,10 +99,11 @@ rises, because the latch is transparent while the comparator is high. After the 
 ends, hold clr_n low for at least 2 us, so the detector falls below the comparator's lower trip
 before the latch is released. The whole-circuit testbenches use exactly these times.
 
-The trim code is found once, at 1.2 V and 27 C. The procedure steps all 16 codes, measures the
-band-pass centre at node 1 against in3, and keeps the code nearest 10 MHz. The testbenches run
-the same procedure (`benches/trim.tcl`) in the ngspice session that then measures the corner, so
-a mismatch sample keeps its draw.
+The trim code is found once, at 1.2 V and 27 C. The procedure measures the band-pass centre at
+node 1 against in3 and keeps the code nearest 10 MHz. Because f0 rises with the code, it may bisect
+(four to six codes); the trim testbench steps all 16 codes, so that it also prints the steps. The
+testbenches run the same procedure (`benches/trim.tcl`) in the ngspice session that then measures
+the corner, so a mismatch sample keeps its draw.
 
 ## Tools
 
@@ -128,6 +133,7 @@ gyrator core and then runs `signoff run` on every configuration in `signoff/`.
 | `make layout` | draws the gyrator core into `build/layout/`, measures LU.b and the wide-metal spacing, plots it |
 | `make plots` | renews `doc/gyrator.png` from the drawn core |
 | `make blocks` | the block testbenches: gm cell, post-amplifier, detector, comparator, bias trim, porting |
+| `make threshold-mc` | the threshold testbench with eight mismatch samples at typical, which prints each figure's sigma |
 | `make crossings` | the block testbenches at the crossings of the ranges (`doc/crossings.rst`) |
 | `make sizing` | the Neag 2 sizing table of the receiver |
 
@@ -145,12 +151,12 @@ gyrator core and then runs `signoff run` on every configuration in `signoff/`.
 
 ## Open work
 
-`signoff/pending` is the complete list. In short, the trimmed f0 follows the supply by about 6 %
-and temperature by several percent through the bias core, so the drift from the trim point is over
-its budget at ss_cold and f0 misses at three of the four crossings, and the trim range ends at the
-top code at ss_cold. The post-amplifier's gain moves 1.5 dB over the corners and 0.6 dB (one sigma)
-under mismatch. Node 4 carries about 177 fF a side in the drawn core against 175 fF. The Verilog-A
-model, the flag logic and the datasheet are not built yet.
+`signoff/pending` is the complete list. In short, the trimmed f0 now holds its drift budget at the
+three sign-off corners, but misses by 0.06 and 0.14 MHz at two crossings of the ranges, where the
+gm cells' own supply and temperature terms add. The gm cell's A0 is under the porting note's 50
+at ff_hot and at two crossings, where Qp falls under 1.7. Node 4 carries 216 fF a side in the
+drawn core at ff_hot against 175 fF, and the resonance there clears 100 MHz by 1 MHz. The
+Verilog-A model, the flag logic and the datasheet are not built yet.
 
-The whole CI run takes about 55 minutes on 8 cores, over its 30-minute aim, because the wake rows
-run mismatch samples at all three corners. `.ci/run` prints each testbench's wall time.
+The devrez sign-off takes 28 minutes on 8 cores since the wake testbenches bisect the trim search;
+`.ci/run` prints each testbench's wall time and the whole run's.
