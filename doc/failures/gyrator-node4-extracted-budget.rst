@@ -30,6 +30,7 @@ device sizes need another look.
 After the bias change of commit 52a6254 (cascoded bias core, vcn at 0.84 of vdd), the gyrator
 testbench on the same drawn core gives 117.15 MHz and 176.88 fF at tt, 125.75 MHz and 172.56 fF at
 ss_cold, and 101.04 MHz and 216.32 fF at ff_hot (sign-off run of that commit, extracted). The
-higher vcn leaves the input pairs more Vds and the cascodes less, which raises the node's device
-capacitance at ff_hot; the resonance clears its 100 MHz by 1 MHz there. Open, listed in
+layout is unchanged, so the rise at ff_hot is in the devices' own capacitance at their new
+operating points; which of the two bias changes moved it has not been separated yet. The
+resonance clears its 100 MHz by 1 MHz there. Open, listed in
 ``signoff/pending``.
