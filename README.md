@@ -158,5 +158,6 @@ at ff_hot and at two crossings, where Qp falls under 1.7. Node 4 carries 216 fF 
 drawn core at ff_hot against 175 fF, and the resonance there clears 100 MHz by 1 MHz. The
 Verilog-A model, the flag logic and the datasheet are not built yet.
 
-The devrez sign-off takes 28 minutes on 8 cores since the wake testbenches bisect the trim search;
-`.ci/run` prints each testbench's wall time and the whole run's.
+The whole CI run took 1997 s (33 minutes) on 8 cores in a fresh clone of commit 572808e, since
+the wake testbenches bisect the trim search (about 55 minutes before). `.ci/run` prints each
+testbench's wall time and the whole run's.
