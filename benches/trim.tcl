@@ -10,7 +10,8 @@ namespace eval trim {
 # Write the ngspice control lines of the search
 #
 # The search runs inside the measurement's own ngspice session, so a mismatch sample keeps its
-# draw. It steps every code at 1.2 V and 27 C, as a die is trimmed once at test, picks the code
+# draw. Each code's sweep starts on a new, empty plot, because an AC run whose
+# operating point fails leaves the last code's plot current, and its f0 would be read again. It steps every code at 1.2 V and 27 C, as a die is trimmed once at test, picks the code
 # nearest the target, and leaves the circuit at the corner's supply and temperature with it.
 proc trim::search {response vdd temp} {
     variable codes
@@ -30,6 +31,7 @@ proc trim::search {response vdd temp} {
     lappend lines "foreach code $codes"
     lappend lines "  alterparam trim=\$code" "  alterparam vsup=$trim_vdd" "  reset"
     lappend lines "  option temp=$trim_temp"
+    lappend lines "  setplot new"
     lappend lines "  ac dec 50 4meg 25meg"
     lappend lines "  let trimh = $response"
     lappend lines "  let trimim = imag(trimh)" "  let trimf0 = 0"
@@ -72,6 +74,7 @@ proc trim::bisect {response vdd temp} {
     # One run of a code held in the variable trimcode, f0 left in trimf0
     set run [list "  alterparam trim=\$trimcode" "  alterparam vsup=$trim_vdd" "  reset" \
         "  option temp=$trim_temp" \
+        "  setplot new" \
         "  ac dec 50 4meg 25meg" \
         "  let trimh = $response" \
         "  let trimim = imag(trimh)" "  let trimf0 = 0" \

@@ -64,9 +64,12 @@ at ff_passive_high, because the gm cell's A0 falls to 22 and 42 there, under the
 note assumes. The common-mode loop of node 2 has 44.0 degrees at ss_cold_high.
 
 At ss_passive_low the trim testbench read the same f0, 14.467 MHz, at codes 14 and 15 at 1.2 V
-and 27 C, so its least step is zero. The picked code there is 4, and the sign-off corners step
-by 3.5 % or more at every code. The cause has not been found yet; it is listed in
-``signoff/pending``.
+and 27 C, so its least step is zero. A later run of that testbench there (commit dda2b51) showed
+why: the operating point of code 15 does not converge, the sweep never ran, and the search
+measured code 14's plot again. The search now fails with the code named in such a case
+(doc/failures/trim-search-stale-measure.rst), so this crossing's trim run fails until code 15
+converges there. The picked code there is 4, and the sign-off corners step by 3.5 % or more at
+every code. The row stays in ``signoff/pending``.
 
 The earlier run of these crossings, on the bias core without its cascode, gave f0 of 11.25 MHz at
 ss_cold_high, 8.60 MHz at ff_hot_low and 9.40 MHz at ff_passive_high (drift +12.0, -13.5, -5.2

@@ -146,11 +146,12 @@ test search-no-response {an empty response fails} -body {
 } -returnCodes error -match glob -result {*no response*}
 
 # search by bisection, run in ngspice on a resonator whose f0 is f0base*1.04^code
-proc bisect_run {f0base {mode bisect}} {
-    set dir [file join $::here .. build tests bisect_${mode}_$f0base]
+proc bisect_run {f0base {mode bisect} {failcode -1}} {
+    set dir [file join $::here .. build tests bisect_${mode}_${f0base}_$failcode]
     file delete -force $dir
     file mkdir $dir
-    set deck [string map [list f0base=8e6 f0base=$f0base] [read_case trim_rlc.sp]]
+    set deck [string map [list f0base=8e6 f0base=$f0base failcode=-1 failcode=$failcode] \
+        [read_case trim_rlc.sp]]
     if {$mode eq "bisect"} {
         set search [trim::bisect {v(a)} 1.2 27]
     } else {
@@ -176,6 +177,22 @@ test bisect-low-end {a target under every code's f0 gives code 0} -body {
 test bisect-high-end {a target over every code's f0 gives code 15} -body {
     dict get [bisect_run 5e6] pick
 } -result 15
+
+test search-failed-point {a code whose operating point fails stops the full search, naming it} -body {
+    bisect_run 8e6 full 9
+} -returnCodes error -match glob -result {*code 9 has no f0*}
+
+test bisect-failed-point {a failed operating point on the bisection's path stops it} -body {
+    set failed [catch {bisect_run 8e6 bisect 5}]
+    set handle [open [file join $::here .. build tests bisect_bisect_8e6_5 run.log]]
+    set log [read $handle]
+    close $handle
+    list $failed [catch {trim::check $log 0} message] $message
+} -match glob -result {1 1 *code 5 has no f0*}
+
+test search-failed-elsewhere {the same circuit with no failing code still picks 6} -body {
+    dict get [bisect_run 8e6 full -1] pick
+} -result 6
 
 test bisect-one-code {a bisection log with one code fails} -body {
     trim::parse "trim_search code=7 f0=9.9e6\ntrim_pick code=7\n" 0
