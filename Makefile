@@ -53,8 +53,11 @@ unit: setup
 	tclsh tests/benches.test
 	tclsh tests/threshold.test
 	tclsh tests/rules.test
+	tclsh tests/logic.test
+	tclsh tests/flow.test
+	tclsh tests/model.test
 
-signoff: setup layout
+signoff: setup layout logic
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
@@ -73,7 +76,13 @@ sizing: setup
 clean:
 	rm -rf build
 
-.PHONY: rules layout plots
+.PHONY: rules layout plots logic
+
+# Run the wake flag through the stock flow and write its gate-level subcircuit
+logic: setup
+	tclsh flow/run.tcl build/logic/flow
+	tclsh flow/spice.tcl build/logic/flow/results/ihp-sg13g2/wake_flag/base/6_final.v \
+		build/logic/wake_flag.sp wake_flag cmp clr_n wake
 
 # Test the kit-rule measure on its generated layouts
 rules: setup
@@ -91,3 +100,80 @@ layout: setup
 # Plot the drawn core for the documents
 plots: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/gyrator.gds gyrator doc/gyrator.png 800
+
+.PHONY: plot-setup plots-test bandpass-plot model-plots selectivity-plot wake-delay-plot trip-plot
+
+PLOT := tclsh doc/plots/plot.tcl
+PLOT_CORNERS := tt ss_cold ff_hot
+MODEL_DIR ?= build/model
+FIGURE_DIR ?= doc
+REVISION = $(shell git describe --always --dirty 2>/dev/null || echo unknown)
+
+# Install gnuplot for the datasheet plots
+plot-setup:
+	@command -v gnuplot >/dev/null || { apt-get update && apt-get install -y gnuplot-nox; }
+
+# Test the plot script
+plots-test: setup plot-setup
+	tclsh tests/plots.test
+
+# Plot the band-pass response at the three corners, with the core extracted
+bandpass-plot: setup plot-setup layout
+	rm -rf build/plots/bandpass
+	$(SIGNOFF) sim benches/plots.toml bandpass -j 2 --out build/plots/bandpass
+	$(PLOT) gather --out build/plots/bandpass.csv --series corner \
+		$(foreach corner,$(PLOT_CORNERS),$(corner)=build/plots/bandpass/spec/bandpass/$(corner)/bandpass.csv)
+	$(PLOT) plot --csv build/plots/bandpass.csv --x freq_mhz --y gain_db --series corner --logx \
+		--xlabel "Frequency (MHz)" --ylabel "|V(out1)/V(in3)| (dB)" \
+		--title "Band-pass response from in3 to node 1 at the trimmed code" \
+		--source "extracted gyrator core, schematic elsewhere" \
+		--run "make bandpass-plot on $(REVISION)" --out $(FIGURE_DIR)/bandpass.png
+
+# Plot the model's sweeps
+model-plots: selectivity-plot wake-delay-plot trip-plot
+
+selectivity-plot: plot-setup
+	$(PLOT) plot --csv $(MODEL_DIR)/selectivity.csv --x freq_mhz --y threshold_mv --logx \
+		--xlabel "Tone frequency (MHz)" --ylabel "Wake threshold (mV peak)" \
+		--title "Wake threshold against tone frequency" --source "Verilog-A model" \
+		--run "make selectivity-plot on $(REVISION) from $(MODEL_DIR)/selectivity.csv" \
+		--out $(FIGURE_DIR)/selectivity.png
+
+wake-delay-plot: plot-setup
+	$(PLOT) plot --csv $(MODEL_DIR)/delay.csv --x amplitude_mv --y delay_us \
+		--xlabel "Tone amplitude (mV peak)" --ylabel "Wake delay (µs)" \
+		--title "Wake delay against tone amplitude at 10 MHz" --source "Verilog-A model" \
+		--run "make wake-delay-plot on $(REVISION) from $(MODEL_DIR)/delay.csv" \
+		--out $(FIGURE_DIR)/wake_delay.png
+
+trip-plot: plot-setup
+	$(PLOT) plot --csv $(MODEL_DIR)/trip.csv --x temp_c --y trip_mv --series vdd_v \
+		--xlabel "Temperature (°C)" --ylabel "Trip level (mV)" \
+		--title "Trip level against temperature and supply" --source "Verilog-A model" \
+		--run "make trip-plot on $(REVISION) from $(MODEL_DIR)/trip.csv" \
+		--out $(FIGURE_DIR)/trip.png
+
+.PHONY: selectivity trip-sweep delay-sweep model-layout
+
+# Record the model's sweeps at typical, each after its own block runs and fit
+# The drawn core is made only when it is missing, because other runs may be reading it.
+model-layout: setup
+	@test -s build/layout/gyrator.gds || $(MAKE) layout
+
+selectivity: setup model-layout
+	rm -rf build/model/selectivity-run && mkdir -p build/model
+	$(SIGNOFF) sim benches/model.toml selectivity --corner tt -j 2 --out build/model/selectivity-run
+	cp build/model/selectivity-run/spec/selectivity/tt/selectivity.csv build/model/selectivity.csv
+	cat build/model/selectivity.csv
+
+trip-sweep: setup
+	rm -rf build/model/trip-run && mkdir -p build/model
+	$(SIGNOFF) sim benches/model.toml trip --corner tt -j 2 --out build/model/trip-run
+	cp build/model/trip-run/spec/trip/tt/trip.csv build/model/trip.csv
+	cat build/model/trip.csv
+
+delay-sweep: setup model-layout
+	rm -rf build/model/delay-run && mkdir -p build/model
+	$(SIGNOFF) sim benches/model.toml delay --corner tt -j 2 --out build/model/delay-run
+	cp build/model/delay-run/spec/delay/tt/delay.csv build/model/delay.csv
+	cat build/model/delay.csv

@@ -1,7 +1,7 @@
 * Devrez wake-up receiver
 
-* The flag is a reset-dominant set latch. GATE follows the comparator and D is tied high, so the
-* flag rises whenever the comparator is high with clr_n released, and holds until clr_n falls.
+* The flag is a reset-dominant set latch, the stock flow's gate-level netlist of the wake_flag
+* logic. It rises whenever the comparator is high with clr_n released, and holds until clr_n falls.
 .subckt wakerx vdd vss inp inn trim3 trim2 trim1 trim0 clr_n wake
 
 * bias
@@ -51,7 +51,7 @@ xrep vdd vss refp refn rep vbn_u detector
 
 * comparator and flag latch
 xcmp vdd vss det rep cmp vbn_u comparator
-xflag wake vdd cmp clr_n vdd vss sg13g2_dlhrq_1
+xflag cmp clr_n wake vdd vss wake_flag
 
 * estimated wire loads
 cwin3p in3p vss 10f
@@ -61,3 +61,6 @@ cwwake wake vss 20f
 .ends wakerx
 
 .include biquad.sp
+
+* written by make logic
+.include ../build/logic/wake_flag.sp

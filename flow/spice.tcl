@@ -1,0 +1,147 @@
+#!/usr/bin/env tclsh
+# Gate-level netlist to a SPICE subcircuit of kit cells
+
+namespace eval gatespice {}
+
+# Read the port order of every kit cell
+proc gatespice::kit_ports {text} {
+    set ports [dict create]
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\.subckt\s+(\S+)\s+(.*)$} $line -> name pins]} {
+            dict set ports $name [regexp -all -inline {\S+} $pins]
+        }
+    }
+    if {[dict size $ports] == 0} {
+        error "spice: the kit's SPICE holds no subcircuits"
+    }
+    return $ports
+}
+
+proc gatespice::name {text} {
+    set text [string trim $text]
+    if {[string index $text 0] eq "\\"} {
+        set text [string range $text 1 end]
+    }
+    return [regsub -all {[^A-Za-z0-9_]} $text _]
+}
+
+# Read the module's ports and cell instances
+proc gatespice::parse {text top} {
+    regsub -all {//[^\n]*} $text {} text
+    regsub -all {/\*.*?\*/} $text {} text
+    if {![regexp "module\\s+$top\\s*\\((\[^)\]*)\\)\\s*;(.*?)\\mendmodule" $text -> header body]} {
+        error "spice: no module $top in the netlist"
+    }
+    set ports [lmap port [split $header ,] {name $port}]
+    set cells {}
+    foreach statement [split $body ";"] {
+        set statement [string trim [regsub -all {\s+} $statement " "]]
+        if {$statement eq ""} {
+            continue
+        }
+        if {[regexp {^(input|output|inout|wire)\s} $statement]} {
+            if {[regexp {\[} $statement]} {
+                error "spice: buses are not handled: '$statement'"
+            }
+            continue
+        }
+        if {[regexp {^assign\s} $statement]} {
+            error "spice: assign is not handled: '$statement'"
+        }
+        if {![regexp {^(\S+)\s+(\\\S+|\S+)\s*\((.*)\)$} $statement -> master instance pins]} {
+            error "spice: unreadable statement '$statement'"
+        }
+        set connections [dict create]
+        foreach {- pin net} [regexp -all -inline {\.(\w+)\s*\(([^)]*)\)} $pins] {
+            set net [string trim $net]
+            if {[regexp {'} $net]} {
+                error "spice: constant '$net' on $instance/$pin, expected a tie cell"
+            }
+            dict set connections $pin [expr {$net eq "" ? "" : [name $net]}]
+        }
+        lappend cells [list $master [name $instance] $connections]
+    }
+    return [list $ports $cells]
+}
+
+# Write the subcircuit, without filler, tap and decap cells
+proc gatespice::convert {text kit top order} {
+    lassign [parse $text $top] ports cells
+    if {[lsort $ports] ne [lsort $order]} {
+        error "spice: $top has ports {$ports}, expected {$order}"
+    }
+    set lines [list ".subckt $top [join $order] vdd vss"]
+    set used {}
+    foreach cell $cells {
+        lassign $cell master instance connections
+        if {[regexp {^sg13g2_(fill|decap)_\d+$} $master]} {
+            continue
+        }
+        if {![dict exists $kit $master]} {
+            error "spice: $master is not a kit cell"
+        }
+        set nodes {}
+        foreach pin [dict get $kit $master] {
+            switch -- $pin {
+                VDD {lappend nodes vdd}
+                VSS {lappend nodes vss}
+                default {
+                    if {![dict exists $connections $pin]} {
+                        error "spice: $instance has no connection for $pin"
+                    }
+                    set net [dict get $connections $pin]
+                    lappend nodes [expr {$net eq "" ? "nc_${instance}_$pin" : $net}]
+                }
+            }
+        }
+        dict for {pin net} $connections {
+            if {$pin ni [dict get $kit $master]} {
+                error "spice: $master has no pin $pin"
+            }
+        }
+        lappend lines "x$instance [join $nodes] $master"
+        if {$master ni $used} {
+            lappend used $master
+        }
+    }
+    if {[llength $used] == 0} {
+        error "spice: $top holds no cells"
+    }
+    lappend lines ".ends $top"
+    return [list [join $lines \n] [lsort $used]]
+}
+
+proc gatespice::read_file {path} {
+    if {![file exists $path]} {
+        error "spice: $path is missing"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] < 4} {
+        puts stderr "usage: spice.tcl NETLIST.v OUT.sp TOP PORT..."
+        exit 2
+    }
+    lassign $argv netlist out top
+    set order [lrange $argv 3 end]
+    if {[catch {
+        set kit_spice [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice \
+            sg13g2_stdcell.spice]
+        set kit [gatespice::kit_ports [gatespice::read_file $kit_spice]]
+        lassign [gatespice::convert [gatespice::read_file $netlist] $kit $top $order] text used
+        file mkdir [file dirname $out]
+        set handle [open $out w]
+        puts $handle "* $top, gate level"
+        puts $handle "* Generated by flow/spice.tcl from [file tail $netlist] of the stock flow; do not edit."
+        puts $handle $text
+        close $handle
+        puts stderr "spice: wrote $out with [join $used {, }]"
+    } message]} {
+        puts stderr $message
+        exit 1
+    }
+}
