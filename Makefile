@@ -20,6 +20,10 @@ setup:
 	@test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "setup: PDK_ROOT has no ihp-sg13g2"; exit 1; }
 	@command -v magic >/dev/null || { echo "setup: magic is not on PATH"; exit 1; }
 	@$(PYTHON_EXE) -c 'import klayout.db' || { echo "setup: $(PYTHON_EXE) has no klayout module"; exit 1; }
+	@for tool in openvaf iverilog vvp yosys openroad; do \
+		command -v $$tool >/dev/null || { echo "setup: $$tool is not on PATH"; exit 1; }; \
+	done
+	@test -f "$$FLOW_HOME/Makefile" || { echo "setup: FLOW_HOME has no stock flow"; exit 1; }
 
 # Run the four wake testbenches side by side at one corner, without mismatch samples
 sim: setup

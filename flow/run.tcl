@@ -24,6 +24,8 @@ foreach folder {logs objects reports results} {
 file mkdir $build
 
 # Run the flow
+# Yosys's abc can hang where TERM is unset and TMPDIR is long, as in a bare CI shell.
+set env(TMPDIR) /tmp
 set log [file join $build flow.log]
 puts stderr "flow: running the stock flow into $build"
 set start [clock seconds]
