@@ -137,7 +137,7 @@ bandpass-plot: setup plot-setup layout
 model-plots: selectivity-plot wake-delay-plot trip-plot
 
 selectivity-plot: plot-setup
-	$(PLOT) plot --csv $(MODEL_DIR)/selectivity.csv --x freq_mhz --y threshold_mv --logx \
+	$(PLOT) plot --csv $(MODEL_DIR)/selectivity.csv --x freq_mhz --y threshold_mv --logx --logy \
 		--xlabel "Tone frequency (MHz)" --ylabel "Wake threshold (mV peak)" \
 		--title "Wake threshold against tone frequency" --source "Verilog-A model" \
 		--run "make selectivity-plot on $(REVISION) from $(MODEL_DIR)/selectivity.csv" \

@@ -120,6 +120,16 @@ test draw-log-zero {a log axis over zero fails} -body {
     plot::draw [known_options [file join $scratch log.png] x gain_db y freq_mhz logx 1]
 } -returnCodes error -match glob -result {*log axis*}
 
+test draw-logy-zero {a log y axis over a value at or under zero fails} -body {
+    plot::draw [known_options [file join $scratch logy.png] y gain_db logy 1]
+} -returnCodes error -match glob -result {*gain_db is * log axis*}
+
+test draw-logy-lines {a log y axis sets gnuplot's y scale and no other} -body {
+    set table [plot::read_csv [case plot_known.csv]]
+    set text [plot::script $table [known_options x.png x gain_db y freq_mhz logy 1]]
+    list [regexp {set logscale y} $text] [regexp {set logscale x} $text]
+} -result {1 0}
+
 test options-missing {a command line without --run fails} -body {
     plot::options {--csv a.csv --x freq_mhz --y gain_db --title T --source S --out a.png}
 } -returnCodes error -match glob -result {*--run is missing*}

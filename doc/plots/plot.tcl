@@ -152,7 +152,7 @@ proc plot::decades {rows index} {
 # Write the gnuplot script of one plot
 #
 # options is a dict of x, y (a list of columns), series, title, source, run, out, and optional
-# xlabel, ylabel and logx.
+# xlabel, ylabel, logx and logy.
 proc plot::script {table options} {
     variable width
     variable height
@@ -183,6 +183,18 @@ proc plot::script {table options} {
         foreach row $rows {
             if {[lindex $row $xindex] <= 0} {
                 error "plot: $x is [lindex $row $xindex], which a log axis cannot show"
+            }
+        }
+    }
+
+    set logy [expr {[dict exists $options logy] && [dict get $options logy]}]
+    if {$logy} {
+        foreach y $ys {
+            set yindex [lsearch -exact $columns $y]
+            foreach row $rows {
+                if {[lindex $row $yindex] <= 0} {
+                    error "plot: $y is [lindex $row $yindex], which a log axis cannot show"
+                }
             }
         }
     }
@@ -246,6 +258,10 @@ proc plot::script {table options} {
         lappend lines "set xrange \[[expr {[tcl::mathfunc::min {*}$values] / 1.001}]:[expr {[tcl::mathfunc::max {*}$values] * 1.001}]\]"
     }
 
+    if {$logy} {
+        lappend lines "set logscale y" "set offsets 0, 0, 0, 0"
+    }
+
     # Curves as inline data blocks
     set plots {}
     set index 0
@@ -292,13 +308,15 @@ proc plot::draw {options} {
 
 # Read the command line of one plot
 proc plot::options {arguments} {
-    set options [dict create series "" logx 0]
+    set options [dict create series "" logx 0 logy 0]
     set flags {--csv csv --x x --y y --series series --title title --source source --run run
         --out out --xlabel xlabel --ylabel ylabel}
     while {[llength $arguments] > 0} {
         set arguments [lassign $arguments flag]
         if {$flag eq "--logx"} {
             dict set options logx 1
+        } elseif {$flag eq "--logy"} {
+            dict set options logy 1
         } elseif {[dict exists $flags $flag]} {
             if {[llength $arguments] == 0} {
                 error "plot: $flag needs a value"
@@ -341,7 +359,7 @@ proc plot::main {arguments} {
         }
         default {
             error "usage: plot.tcl plot --csv FILE --x COLUMN --y COLUMN\[,COLUMN\] \[--series COLUMN\]\
-                --title TEXT --source TEXT --run TEXT --out PNG \[--xlabel TEXT\] \[--ylabel TEXT\] \[--logx\]\n\
+                --title TEXT --source TEXT --run TEXT --out PNG \[--xlabel TEXT\] \[--ylabel TEXT\] \[--logx\] \[--logy\]\n\
                 \      plot.tcl gather --out FILE --series NAME NAME=FILE ..."
         }
     }
