@@ -138,22 +138,22 @@ model-plots: selectivity-plot wake-delay-plot trip-plot
 
 selectivity-plot: plot-setup
 	$(PLOT) plot --csv $(MODEL_DIR)/selectivity.csv --x freq_mhz --y threshold_mv --logx --logy \
-		--xlabel "Tone frequency (MHz)" --ylabel "Wake threshold (mV peak)" \
+		--xlabel "Tone frequency (MHz)" --ylabel "Wake threshold at the pins (mV peak)" \
 		--title "Wake threshold against tone frequency" --source "Verilog-A model" \
 		--run "make selectivity-plot on $(REVISION) from $(MODEL_DIR)/selectivity.csv" \
 		--out $(FIGURE_DIR)/selectivity.png
 
 wake-delay-plot: plot-setup
 	$(PLOT) plot --csv $(MODEL_DIR)/delay.csv --x amplitude_mv --y delay_us \
-		--xlabel "Tone amplitude (mV peak)" --ylabel "Wake delay (µs)" \
+		--xlabel "Tone amplitude at the pins (mV peak)" --ylabel "Delay to the comparator edge (µs)" \
 		--title "Wake delay against tone amplitude at 10 MHz" --source "Verilog-A model" \
 		--run "make wake-delay-plot on $(REVISION) from $(MODEL_DIR)/delay.csv" \
 		--out $(FIGURE_DIR)/wake_delay.png
 
 trip-plot: plot-setup
 	$(PLOT) plot --csv $(MODEL_DIR)/trip.csv --x temp_c --y trip_mv --series vdd_v \
-		--xlabel "Temperature (°C)" --ylabel "Trip level (mV)" \
-		--title "Trip level against temperature and supply" --source "Verilog-A model" \
+		--xlabel "Temperature (°C)" --ylabel "Upper trip at node 1 (mV peak)" \
+		--title "Wake threshold at node 1 against temperature and supply" --source "Verilog-A model" \
 		--run "make trip-plot on $(REVISION) from $(MODEL_DIR)/trip.csv" \
 		--out $(FIGURE_DIR)/trip.png
 

@@ -21,12 +21,14 @@ detector, and a hysteretic comparator set a reset-dominant flag latch.
 
 ## Results
 
-The figures below come from the run `signoff run signoff/devrez.toml` of commit 52a6254 on
-2026-12-24, with the gyrator core extracted from its drawn layout (C only) and every other block
-as schematic, unless a row says otherwise. The gyrator configuration's two rows come from
-`signoff run signoff/gyrator.toml` of the same commit, on the extracted core, where DRC shows zero
-errors and LVS matches. Rows that are not met stand in `signoff/pending` with their reasons.
-Mismatch rows use eight fixed-seed samples.
+The figures below come from the run `signoff run signoff/devrez.toml` of commit cba5742 on
+2026-12-24, which ends in SIGNOFF PASS, with the gyrator core extracted from its drawn layout
+(C only) and every other block as schematic, unless a row says otherwise. The gyrator
+configuration's two rows come from `signoff run signoff/gyrator.toml` of the same commit, on the
+extracted core, where DRC shows zero errors and LVS matches; it ends in SIGNOFF OPEN because its
+resonance row stays listed. Rows that are not met stand in `signoff/pending` with their reasons.
+Mismatch rows use eight fixed-seed samples. `doc/datasheet.rst` carries the same figures with the
+model's sweeps and the curves.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -39,18 +41,20 @@ Mismatch rows use eight fixed-seed samples.
 | Output noise, 5 to 20 MHz (from .noise) | stretch, 120 uVrms | 132 | 112 | 149 | missed at tt and ff_hot |
 | Wake delay, 25 mV tone | at most 2 us | 0.56 | 0.69 | 0.61 | met |
 | Wake delay under mismatch | at most 2 us | 0.50 to 0.73 | 0.59 to 1.01 | 0.54 to 0.81 | met |
-| Flag, 60 mV at 2.5 MHz | at most 0.1 of vdd | 3e-7 | 4e-7 | 7e-6 | met |
-| Flag, 2.5 MHz, mismatch | at most 0.1 of vdd | under 4e-7 | under 5e-7 | under 1.1e-5 | met |
-| Flag, 60 mV at 40 MHz | at most 0.1 of vdd | 4e-7 | 4e-7 | 7e-6 | met |
-| Flag, no input | at most 0.1 of vdd | 3e-7 | 2e-7 | 7e-6 | met |
-| Flag, no input, mismatch | at most 0.1 of vdd | under 3e-7 | | | met |
+| Flag, 60 mV at 2.5 MHz | at most 0.1 of vdd | 6e-8 | 4e-9 | 7e-6 | met |
+| Flag, 2.5 MHz, mismatch | at most 0.1 of vdd | under 8e-8 | under 5e-9 | under 9e-6 | met |
+| Flag, 60 mV at 40 MHz | at most 0.1 of vdd | 6e-8 | 4e-9 | 7e-6 | met |
+| Flag, no input | at most 0.1 of vdd | 6e-8 | 4e-9 | 7e-6 | met |
+| Flag, no input, mismatch | at most 0.1 of vdd | under 8e-8 | | | met |
 | Supply current, idle | at most 2.2 mA | 1.73 | | | met |
 | Common-mode phase margin | at least 45 deg | 54.4 | 51.1 | 71.0 | met |
 | Bias start-up current | at least 2 uA | 16.9 | 11.0 | 26.7 | met |
+| Model f0 against transistors | at most 2 % | 0.05 | 0.06 | 0.07 | met |
+| Logic testbench failures, unknowns after reset | 0 | 0, 0 | | | met |
+| Flow worst slack, slow and fast libraries | at least 0 ns | 0.536, 0.241 | | | met |
+| Flow routing, DRC and antenna violations | 0 | 0 | | | met |
 | Node 4 resonance (gyrator) | at least 100 MHz | 117.2 | 125.7 | 101.0 | met on the extracted core, listed in pending because the blocks around it are schematic |
 | Node 4 capacitance a side (gyrator) | stretch, 175 fF | 177 | 173 | 216 | missed at tt and ff_hot |
-| Model f0 against transistors | at most 2 % | | | | pending: no model yet |
-| Logic bench, reset, flow slack and violations | 0 | | | | pending: no flag logic yet |
 
 The project's own rows, from the same run:
 
@@ -67,17 +71,25 @@ The project's own rows, from the same run:
 | Detector over replica, 25 mV tone | at least 10 mV | 46.8 | 41.7 | 24.6 | met |
 | Replica over detector, 2.5 MHz, 40 MHz, idle | at least 10 mV | 30.6, 42.7, 44.1 | 28.6, 43.3, 45.5 | 30.5, 38.0, 39.4 | met |
 | Flag back after a clear during the tone | at least 0.9 | 0.999 | 0.999 | 0.999 | met |
-| Flag after the tone ends and a 2 us clear | at most 0.1 | 2e-7 | 2e-7 | 7e-6 | met |
+| Flag after the tone ends and a 2 us clear | at most 0.1 | 6e-8 | 4e-9 | 7e-6 | met |
+
+The model testbench fits the Verilog-A model at each corner from block runs and compares it with
+the transistor biquad at the same trim code: f0 is 9.852, 9.970 and 9.889 MHz against the
+transistors' 9.857, 9.976 and 9.896 MHz at tt, ss_cold and ff_hot. The three planted faults of
+this configuration (a swapped trim select, a short C1 half that the model does not see, and an
+edge-clocked flag) are each caught, and so is the gyrator configuration's open g8 input in the
+layout.
 
 Over the eight samples at tt, the detector-to-replica margin has a sigma of 2.7 mV with the
 2.5 MHz interferer (28.8 to 37.0 mV) and 1.5 mV with no input. With the 25 mV tone it is 9.8 mV
 (26.5 to 56.5 mV), because the tone sits far above the threshold and its margin follows the
 post-amplifier's gain. At the ends the tone's margin spans 18.1 to 53.7 mV at ss_cold and 12.6 to
-29.1 mV at ff_hot over the eight samples, and the 2.5 MHz margin 25.6 to 37.2 and 28.9 to
+29.0 mV at ff_hot over the eight samples, and the 2.5 MHz margin 25.6 to 37.2 and 28.9 to
 35.1 mV. The post-amplifier's gain at 10 MHz is 26.35 dB at tt, 25.96 dB at ss_cold and 25.62 dB
 at ff_hot (threshold testbench, same run); over eight mismatch samples at tt it spans 24.85 to
-27.07 dB, a sigma of 0.77 dB (`make threshold-mc` on commit 52a6254, schematic). wake_40m prints the peak of node 4: 67 mV at tt, 59 mV
-at ss_cold and 77 mV at ff_hot. The crossings of the ranges are recorded in `doc/crossings.rst`.
+27.07 dB, a sigma of 0.77 dB (`make threshold-mc` on commit 52a6254, schematic). wake_40m prints
+the peak of node 4: 67 mV at tt, 59 mV at ss_cold and 77 mV at ff_hot. The crossings of the
+ranges are recorded in `doc/crossings.rst`.
 
 ## Ports
 
@@ -87,7 +99,7 @@ at ss_cold and 77 mV at ff_hot. The crossings of the ranges are recorded in `doc
 | inp, inn | input | differential receive tap, AC-coupled on chip, any common mode, from about 1 kOhm a pin |
 | trim3 to trim0 | input | f0 trim code, CMOS levels on vdd. Code 8 is mid-scale, and a higher code raises f0 |
 | clr_n | input | clears the wake flag while low, active low |
-| wake | output | sticky wake flag, CMOS, from an sg13g2_dlhrq_1 |
+| wake | output | sticky wake flag, CMOS, from the flag logic's gate-level netlist (an sg13g2_dlhrq_1 reset latch) |
 
 ## Operation
 
@@ -115,6 +127,10 @@ The project needs:
 | ngspice 45 | every simulation, with the kit's compiled models |
 | Tcl 8.6 with tcltest | the testbench runner, the trim procedure, the sizing script and their tests |
 | Magic 8.3 | draws the gyrator core from the kit's device generators |
+| OpenVAF | compiles the Verilog-A model (`model/devrez.va`) for ngspice |
+| Icarus Verilog 13 | the flag logic's reset test, and the logic in ngspice's d_cosim in the logic testbench |
+| OpenROAD flow scripts (`$FLOW_HOME`) with Yosys and OpenROAD | take the flag logic through the stock flow on the platform ihp-sg13g2 |
+| gnuplot (Debian's gnuplot-nox) | the datasheet's curves, installed by the plot targets; CI does not use it |
 | KLayout 0.30 Python module (`$PYTHON_EXE`) | the project's own LU.b and wide-metal measure, and the layout plot |
 | IHP SG13G2 PDK under `$PDK_ROOT` | sg13_lv devices, rppd, rhigh, cap_cmim, the standard cells and the rule decks |
 
@@ -129,25 +145,32 @@ gyrator core and then runs `signoff run` on every configuration in `signoff/`.
 |---|---|
 | `make sim` | wake_tone, wake_2m5, wake_40m and wake_idle at typical (`CORNER=ss_cold` for another) |
 | `make sim-mc` | the same testbenches with their mismatch samples, about 15 minutes on 8 cores |
-| `make test` | the sizing, testbench, threshold and rule-measure tests, then the sign-off |
+| `make test` | the sizing, testbench, threshold, rule-measure, model, logic and flow tests, then the core's layout, the flag logic's flow and the sign-off |
 | `make layout` | draws the gyrator core into `build/layout/`, measures LU.b and the wide-metal spacing, plots it |
 | `make plots` | renews `doc/gyrator.png` from the drawn core |
 | `make blocks` | the block testbenches: gm cell, post-amplifier, detector, comparator, bias trim, porting |
 | `make threshold-mc` | the threshold testbench with eight mismatch samples at typical, which prints each figure's sigma |
 | `make crossings` | the block testbenches at the crossings of the ranges (`doc/crossings.rst`) |
 | `make sizing` | the Neag 2 sizing table of the receiver |
+| `make logic` | runs the flag logic through the stock flow into `build/logic/` and writes its gate-level subcircuit, which the receiver includes |
+| `make selectivity` | the model's wake threshold against tone frequency, 1 to 50 MHz, at typical |
+| `make trip-sweep` | the model's trip levels over supply and temperature, refitted at each point |
+| `make delay-sweep` | the model's wake delay against tone amplitude, 20 to 60 mV |
+| `make model-plots`, `make bandpass-plot` | the datasheet's curves from the sweeps, and the band-pass response at the three corners |
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | `ip/` | one hand-written SPICE subcircuit a block: bias, gmcell, cmamp, gyrator, biquad, postamp, detector, comparator, wakerx |
+| `model/` | the Verilog-A model of the receiver and its SPICE wrapper |
+| `rtl/`, `flow/` | the flag logic in SystemVerilog, its stock-flow configuration, constraints and report readers, and the script that turns its netlist into SPICE |
 | `layout/` | the gyrator core's layout script, the project's own kit-rule measure and the plot script |
 | `benches/` | ngspice testbenches, the Tcl testbench runner, the trim procedure and the crossings' corners |
 | `sizing/` | the Neag 2 sizing script |
 | `signoff/` | the two sign-off configurations, the specification's limits and the pending list |
 | `tests/` | tcltest cases, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | the design review, the porting note, the drawn core, the crossings and one note for each design failure |
+| `doc/` | the datasheet, the design review, the porting note, the drawn core, the crossings, the plot script and one note for each design failure |
 
 ## Open work
 
