@@ -31,7 +31,7 @@ trim: drift from trim point (%)      **+4.4**      **-8.0**    -2.4            *
 trim: code                           14            3           4               12
 trim: Qp                             2.04          **1.62**    2.02            **1.66**
 trim: gain at f0                     1.06          0.87        1.06            0.88
-trim: least step (%)                 3.75          3.55        **0.0**         3.68
+trim: least step (%)                 3.75          3.55        3.21            3.68
 trim: worst node common mode (mV)    2.4           -6.9        2.3             -3.9
 cmfb: least phase margin (deg)       **44.0**      88.3        51.6            59.7
 gmcell: A0                           141           22          105             42
@@ -63,13 +63,15 @@ cold corner has the low supply, and add at the crossings. Qp falls to 1.62 at ff
 at ff_passive_high, because the gm cell's A0 falls to 22 and 42 there, under the 50 the porting
 note assumes. The common-mode loop of node 2 has 44.0 degrees at ss_cold_high.
 
-At ss_passive_low the trim testbench read the same f0, 14.467 MHz, at codes 14 and 15 at 1.2 V
-and 27 C, so its least step is zero. A later run of that testbench there (commit dda2b51) showed
-why: the operating point of code 15 does not converge, the sweep never ran, and the search
-measured code 14's plot again. The search now fails with the code named in such a case
-(doc/failures/trim-search-stale-measure.rst), so this crossing's trim run fails until code 15
-converges there. The picked code there is 4, and the sign-off corners step by 3.5 % or more at
-every code. The row stays in ``signoff/pending``.
+At ss_passive_low the trim testbench first read the same f0, 14.467 MHz, at codes 14 and 15 at
+1.2 V and 27 C, so its least step came out at zero. The operating point of code 15 had not
+converged there, and the search measured code 14's plot again. The search now fails with the code
+named in such a case (doc/failures/trim-search-stale-measure.rst), and the testbenches of the core
+start from the bias cores' running state, with which code 15 converges there at 14.93 MHz
+(doc/failures/trim-search-operating-point.rst). The least step at ss_passive_low in the table,
+3.21 %, comes from that later run (trim testbench, schematic, on top of commit a6260cf), which
+picks code 4 and gives the same f0, drift and Qp as before. The trim testbench at the other three
+crossings and at the three sign-off corners gave the same figures with that starting point.
 
 The earlier run of these crossings, on the bias core without its cascode, gave f0 of 11.25 MHz at
 ss_cold_high, 8.60 MHz at ff_hot_low and 9.40 MHz at ff_passive_high (drift +12.0, -13.5, -5.2

@@ -288,5 +288,3 @@ The rows below are not met, and each stands in ``signoff/pending`` with its reas
   and Qp falls to 1.62 and 1.66 where the gm cell's gain falls to 22 and 42.
 * Under mismatch the post-amplifier's gain spans 24.85 to 27.07 dB at tt (a sigma of 0.77 dB),
   against 26 dB within 0.5 dB at the corners. The trips still hold in every sample.
-* At ss, -40 C, 1.08 V with rppd and MIM at their low ends, the operating point of code 15 does
-  not converge at 1.2 V and 27 C. The code in use there is 4.

@@ -11,3 +11,31 @@ The testbench includes set the bias block's running state with .nodeset, and ngs
 rshunt=1e12, which puts 1 TOhm on every node (1 pA at 1 V). Source stepping then completes on every
 code, corner and sample of the sign-off run. Each operating point still takes a few seconds, so a
 trim search costs about a minute of every testbench that uses it.
+
+Code 15 at the ss_passive_low crossing
+--------------------------------------
+
+At the ss_passive_low crossing (ss devices, rppd and MIM at their low ends) the operating point of
+code 15 at 1.2 V and 27 C still failed, after gmin stepping, source stepping and the transient
+operating point, so that crossing's trim run failed with the code named. To find out whether code
+15 has no operating point there or only fails to converge, three starting points were tried on
+that corner's trim deck (schematic, commit a6260cf):
+
+==========================================================  =================================
+Starting point for code 15                                  Result
+==========================================================  =================================
+every node at code 14's operating point (.nodeset)          converges at once, f0 14.93 MHz
+the two bias cores' foot and mirror drain nodes only        fails after 95 s, as before
+the two bias cores' twelve internal nodes                   converges at once, f0 14.93 MHz
+==========================================================  =================================
+
+Code 15 has an operating point there, 3.2 % above code 14's 14.47 MHz, so the failure was only the
+starting point. The biquad, post-amplifier and detector nodes alone, at code 14's values, also
+converge, so more than one part of the circuit can lead Newton astray from the zero start.
+
+The core testbenches' include now sets the twelve internal nodes of both bias cores, at values
+near the ss operating point with the mirror gates following the supply. With it the trim
+testbench completes at every crossing. At ss_passive_low it picks code 4 (9.73 MHz, drift
+-2.4 %, Qp 2.02), with a least step of 3.21 % and a largest step of 3.96 %, and the other three
+crossings give the figures they gave before (trim testbench through ``signoff sim`` with
+``benches/crossings.toml``, schematic, commit a6260cf with this include).
