@@ -69,7 +69,7 @@ converged there, and the search measured code 14's plot again. The search now fa
 named in such a case (doc/failures/trim-search-stale-measure.rst), and the testbenches of the core
 start from the bias cores' running state, with which code 15 converges there at 14.93 MHz
 (doc/failures/trim-search-operating-point.rst). The least step at ss_passive_low in the table,
-3.21 %, comes from that later run (trim testbench, schematic, on top of commit a6260cf), which
+3.21 %, comes from that later run (trim testbench, schematic, the include of commit ef2186d), which
 picks code 4 and gives the same f0, drift and Qp as before. The trim testbench at the other three
 crossings and at the three sign-off corners gave the same figures with that starting point.
 

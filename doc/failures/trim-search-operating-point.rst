@@ -38,4 +38,4 @@ near the ss operating point with the mirror gates following the supply. With it 
 testbench completes at every crossing. At ss_passive_low it picks code 4 (9.73 MHz, drift
 -2.4 %, Qp 2.02), with a least step of 3.21 % and a largest step of 3.96 %, and the other three
 crossings give the figures they gave before (trim testbench through ``signoff sim`` with
-``benches/crossings.toml``, schematic, commit a6260cf with this include).
+``benches/crossings.toml``, schematic, the include of commit ef2186d).
