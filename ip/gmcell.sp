@@ -6,14 +6,15 @@
 * 1.3 units, and its tail keeps 0.1 V beyond saturation, which a narrower pair at gm/Id 8 did not.
 * A quarter of each load hangs on cmg, which the node's common-mode amplifier drives. Every cell
 * on a node shares that cmg, so a node has one common-mode loop however many cells drive it.
-.subckt gmcell vdd vss inp inn outp outn vbn vcn cmg units=1 strong=0
+.subckt gmcell vdd vss inp inn outp outn vbn vcn cmg units=1 strong=0 lin=0.5u
 .param share={2 + strong}
 .param fingers={max(1, floor(units + 0.5))}
 
 * input pair
-* L=0.5u keeps Cgs near 5 fF a unit for node 4, W=2u sets gm/Id 12 at 13 uA
-xin1 dp inp tail vss sg13_lv_nmos w={2u*units} l=0.5u ng={fingers}
-xin2 dn inn tail vss sg13_lv_nmos w={2u*units} l=0.5u ng={fingers}
+* W/L=4 sets gm/Id 12 at 13 uA. L=0.5u keeps the offset low. The cells on node 4 use lin=0.35u,
+* which halves their gate area and node 4's load at the same gm.
+xin1 dp inp tail vss sg13_lv_nmos w={4*lin*units} l={lin} ng={fingers}
+xin2 dn inn tail vss sg13_lv_nmos w={4*lin*units} l={lin} ng={fingers}
 
 * tail
 * One 8u/2u device per 13 uA, the mirror unit that vbn is generated for. L=2u keeps the tail's

@@ -18,9 +18,10 @@ xg6b2 g6dn n3p g6tb vss sg13_lv_nmos w=8u l=0.5u ng=4
 xg6tb g6tb vbn vss vss sg13_lv_nmos w=64u l=2u ng=8
 
 * g6 cascodes and loads
-* Both pairs sum below one cascode, so node 4 sees one cell's drains (eight units).
-xg6c1 n4n vcn g6dp vss sg13_lv_nmos w=32u l=0.5u ng=8
-xg6c2 n4p vcn g6dn vss sg13_lv_nmos w=32u l=0.5u ng=8
+* Both pairs sum below one cascode, so node 4 sees one cell's drains (eight units). 16u runs
+* near the gm cell cascodes' density; at 32u their drains put 32 fF more on node 4.
+xg6c1 n4n vcn g6dp vss sg13_lv_nmos w=16u l=0.5u ng=4
+xg6c2 n4p vcn g6dn vss sg13_lv_nmos w=16u l=0.5u ng=4
 * three quarters of each load on a fixed bias, one quarter on the common-mode loop
 xg6l1 n4n g6pb vdd vdd sg13_lv_pmos w=48u l=2u ng=16
 xg6l2 n4p g6pb vdd vdd sg13_lv_pmos w=48u l=2u ng=16
@@ -31,8 +32,8 @@ xg6ps g6pb vbn vss vss sg13_lv_nmos w=8u l=2u ng=1
 
 * g7 and g8
 * gm/Id 8, so each tail carries the 45 uA that C3 takes at 40 MHz with margin
-xg7 vdd vss n4p n4n n3p n3n vbn vcn cm3g gmcell units=4 strong=1
-xg8 vdd vss n4p n4n o2p o2n vbn vcn cm2g gmcell units=4 strong=1
+xg7 vdd vss n4p n4n n3p n3n vbn vcn cm3g gmcell units=4 strong=1 lin=0.35u
+xg8 vdd vss n4p n4n o2p o2n vbn vcn cm2g gmcell units=4 strong=1 lin=0.35u
 
 * C3
 * 5 pF a side to ground, 57.7 um square at 1.5 fF/um2

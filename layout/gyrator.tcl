@@ -1,9 +1,9 @@
 # Gyrator core layout
 
-# Device sizes as in ip/gmcell.sp (units=4 strong=1) and ip/gyrator.sp:
+# Device sizes as in ip/gmcell.sp (units=4 strong=1 lin=0.35u) and ip/gyrator.sp:
 # kind, total width (um), length (um), fingers
 set size {
-    gm_in   {sg13_lv_nmos 8 0.5 4}
+    gm_in   {sg13_lv_nmos 5.6 0.35 4}
     gm_tail {sg13_lv_nmos 96 2 12}
     gm_cas  {sg13_lv_nmos 16 0.5 4}
     gm_load {sg13_lv_pmos 36 2 12}
@@ -12,7 +12,7 @@ set size {
     gm_pbs  {sg13_lv_nmos 8 2 1}
     g6_in   {sg13_lv_nmos 8 0.5 4}
     g6_tail {sg13_lv_nmos 64 2 8}
-    g6_cas  {sg13_lv_nmos 32 0.5 8}
+    g6_cas  {sg13_lv_nmos 16 0.5 4}
     g6_load {sg13_lv_pmos 48 2 16}
     g6_tune {sg13_lv_pmos 16 2 4}
     g6_pbd  {sg13_lv_pmos 8 2 1}

@@ -32,5 +32,31 @@ testbench on the same drawn core gives 117.15 MHz and 176.88 fF at tt, 125.75 MH
 ss_cold, and 101.04 MHz and 216.32 fF at ff_hot (sign-off run of that commit, extracted). The
 layout is unchanged, so the rise at ff_hot is in the devices' own capacitance at their new
 operating points; which of the two bias changes moved it has not been separated yet. The
-resonance clears its 100 MHz by 1 MHz there. Open, listed in
-``signoff/pending``.
+resonance clears its 100 MHz by 1 MHz there.
+
+Smaller devices on node 4
+-------------------------
+
+Node 4 carries the drains of g6's cascodes and loads and the input gates of g7 and g8. Two changes
+were tried on the schematic core in the gyrator testbench at ff_hot (commit ef2186d with the
+change), where the unchanged core gives 186.2 fF a side and 109.8 MHz:
+
+==================================================================  ======  =========
+Change                                                              c4_ff   f_res_mhz
+==================================================================  ======  =========
+g6's cascodes at half width (16u, four fingers)                     153.9   117.5
+g7 and g8 input pairs at L=0.35u and the same W/L (5.6u)            150.4   120.6
+both                                                                118.1   132.4
+==================================================================  ======  =========
+
+The g6 cascodes carried both input pairs at under the gm cells' current density, so their drains
+were twice as wide as node 4 needed. The shorter input pairs of g7 and g8 halve their gate area
+at the same gm. Both changes together give 102.3 fF at tt and 99.4 fF at ss_cold on the
+schematic core, and the trim testbench with them gives f0 9.99 MHz and Qp 2.00 at ss_cold and
+9.90 MHz and 1.73 at ff_hot, as before.
+
+The core is now drawn with both changes. On the extracted core the gyrator sign-off run gives
+127.0, 124.1 and 144.4 fF a side and 133.4, 140.5 and 118.7 MHz at tt, ss_cold and ff_hot, with
+DRC and LVS passing (``signoff run signoff/gyrator.toml``, the change on top of commit ef2186d).
+The node 4 budget is met. The shorter pairs of g7 and g8 have about 1.4 times the offset of
+0.5 um pairs, and the receiver's mismatch rows run with them.
