@@ -23,8 +23,10 @@ Node 4
 Node 4's capacitance sets the resonance with the gyrator's inductance, so n4p and n4n take the
 tracks next to the devices, a wider pitch, one Via1 a contact column, and buses on g7's and g8's
 input tracks. In the kit's extraction most of a line's capacitance is fringe to the substrate and
-the N-wells, so the length of node 4's metal matters and its spacing hardly does. The extracted
-wiring is about 23 fF on n4p and 25 fF on n4n.
+the N-wells, so the length of node 4's metal matters and its spacing hardly does. In the gyrator
+testbench at tt, the extracted core's node 4 carries 127.0 fF a side against the schematic's
+102.3 fF, so wiring and drawn junctions add about 25 fF (gyrator sign-off run of commit a81d2a8
+and a schematic run of the same core).
 
 Kit rules measured by the project
 ---------------------------------
