@@ -29,7 +29,8 @@ xcas2 outp vcn dn vss sg13_lv_nmos w={4u*units} l=0.5u ng={fingers}
 * loads
 * Three quarters of each load sits on the fixed bias pb and one quarter on cmg. The common-mode
 * loop then sees a quarter of the gate area, which keeps the pole at cmg above its crossover.
-* L=2u gives gds/Id near 0.05 /V, so A0 stays above 50 at ff_hot with the cascodes.
+* L=2u gives gds/Id near 0.05 /V and A0 near 88 at tt. At ff_hot the cascodes lose their Vds
+* and A0 falls to about 35.
 xload1 outn pb vdd vdd sg13_lv_pmos w={3u*share*units} l=2u ng={max(1, floor(share*units + 0.5))}
 xload2 outp pb vdd vdd sg13_lv_pmos w={3u*share*units} l=2u ng={max(1, floor(share*units + 0.5))}
 xtune1 outn cmg vdd vdd sg13_lv_pmos w={1u*share*units} l=2u ng=1
