@@ -147,38 +147,44 @@ xd1n c1 trim3 sel_f vss sg13_lv_nmos w=2u l=0.13u ng=1
 xd1p c1 trim3_b sel_f vdd sg13_lv_pmos w=4u l=0.13u ng=1
 
 * untrimmed core
-* a copy of the trimmed core with tap 8 wired to m1
-xp1u top_u pg_u vdd vdd sg13_lv_pmos w=32u l=4u ng=2
-xp2u pg_u pg_u vdd vdd sg13_lv_pmos w=32u l=4u ng=2
-xp3u vbn_u pg_u vdd vdd sg13_lv_pmos w=32u l=4u ng=2
-xm1u foot_u u8 vss vss sg13_lv_nmos w=2u l=0.5u ng=1
-xm2u d2_u foot_u vss vss sg13_lv_nmos w=8u l=0.5u ng=4
-xmcu pg_u vbc_u d2_u vss sg13_lv_nmos w=8u l=0.5u ng=4
-xp4u vbc_u pg_u vdd vdd sg13_lv_pmos w=8u l=4u ng=1
-xb1u vbc_u vbc_u sb_u vss sg13_lv_nmos w=2u l=0.5u ng=1
-xb2u sb_u sb_u vss vss sg13_lv_nmos w=4u l=0.5u ng=1
-* 4u/1u per 13 uA, the unit the post-amplifier, detectors and comparator mirror
-xn_u vbn_u vbn_u vss vss sg13_lv_nmos w=4u l=1u ng=1
+* The twin sets the gm of all three post-amplifier stages at once, so its own mismatch moves the
+* gain three times over. Each device is four trimmed-core units in parallel, at the units' own
+* density, and m2 is sixteen units against four, which puts more of Vov across the string.
+* Together they bring the gain to 0.25 dB sigma under mismatch, against 0.77 dB for one unit.
+* The units are added with m rather than fingers, because a new finger count gives the device
+* another draw for the same mismatch seed.
+xp1u top_u pg_u vdd vdd sg13_lv_pmos w=32u l=4u ng=2 m=4
+xp2u pg_u pg_u vdd vdd sg13_lv_pmos w=32u l=4u ng=2 m=4
+xp3u vbn_u pg_u vdd vdd sg13_lv_pmos w=32u l=4u ng=2 m=4
+xm1u foot_u u8 vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=4
+xm2u d2_u foot_u vss vss sg13_lv_nmos w=8u l=0.5u ng=4 m=16
+xmcu pg_u vbc_u d2_u vss sg13_lv_nmos w=8u l=0.5u ng=4 m=16
+xp4u vbc_u pg_u vdd vdd sg13_lv_pmos w=8u l=4u ng=1 m=4
+xb1u vbc_u vbc_u sb_u vss sg13_lv_nmos w=2u l=0.5u ng=1 m=16
+xb2u sb_u sb_u vss vss sg13_lv_nmos w=4u l=0.5u ng=1 m=16
+* 4u/1u per 13 uA, the unit the post-amplifier, detectors and comparator mirror, four in parallel
+xn_u vbn_u vbn_u vss vss sg13_lv_nmos w=4u l=1u ng=1 m=4
 xcfootu foot_u vss cap_cmim w=37u l=37u
 
 * untrimmed tap string
-* Every segment is kept so the twin matches the trimmed core at code 8, heads included.
-xr15u foot_u u15 vss rppd w=4u l={lbase}
-xr14u u15 u14 vss rppd w=4u l={(step*pow(ratio,1)-head)/sheet*1u}
-xr13u u14 u13 vss rppd w=4u l={(step*pow(ratio,2)-head)/sheet*1u}
-xr12u u13 u12 vss rppd w=4u l={(step*pow(ratio,3)-head)/sheet*1u}
-xr11u u12 u11 vss rppd w=4u l={(step*pow(ratio,4)-head)/sheet*1u}
-xr10u u11 u10 vss rppd w=4u l={(step*pow(ratio,5)-head)/sheet*1u}
-xr9u u10 u9 vss rppd w=4u l={(step*pow(ratio,6)-head)/sheet*1u}
-xr8u u9 u8 vss rppd w=4u l={(step*pow(ratio,7)-head)/sheet*1u}
-xr7u u8 u7 vss rppd w=4u l={(step*pow(ratio,8)-head)/sheet*1u}
-xr6u u7 u6 vss rppd w=4u l={(step*pow(ratio,9)-head)/sheet*1u}
-xr5u u6 u5 vss rppd w=4u l={(step*pow(ratio,10)-head)/sheet*1u}
-xr4u u5 u4 vss rppd w=4u l={(step*pow(ratio,11)-head)/sheet*1u}
-xr3u u4 u3 vss rppd w=4u l={(step*pow(ratio,12)-head)/sheet*1u}
-xr2u u3 u2 vss rppd w=4u l={(step*pow(ratio,13)-head)/sheet*1u}
-xr1u u2 u1 vss rppd w=4u l={(step*pow(ratio,14)-head)/sheet*1u}
-xr0u u1 top_u vss rppd w=4u l={(step*pow(ratio,15)-head)/sheet*1u}
+* The trimmed core's segments at 9.5u rather than 4u, which holds the unit current of the
+* larger core at its old 15.6 uA at typical.
+xr15u foot_u u15 vss rppd w=9.5u l={lbase}
+xr14u u15 u14 vss rppd w=9.5u l={(step*pow(ratio,1)-head)/sheet*1u}
+xr13u u14 u13 vss rppd w=9.5u l={(step*pow(ratio,2)-head)/sheet*1u}
+xr12u u13 u12 vss rppd w=9.5u l={(step*pow(ratio,3)-head)/sheet*1u}
+xr11u u12 u11 vss rppd w=9.5u l={(step*pow(ratio,4)-head)/sheet*1u}
+xr10u u11 u10 vss rppd w=9.5u l={(step*pow(ratio,5)-head)/sheet*1u}
+xr9u u10 u9 vss rppd w=9.5u l={(step*pow(ratio,6)-head)/sheet*1u}
+xr8u u9 u8 vss rppd w=9.5u l={(step*pow(ratio,7)-head)/sheet*1u}
+xr7u u8 u7 vss rppd w=9.5u l={(step*pow(ratio,8)-head)/sheet*1u}
+xr6u u7 u6 vss rppd w=9.5u l={(step*pow(ratio,9)-head)/sheet*1u}
+xr5u u6 u5 vss rppd w=9.5u l={(step*pow(ratio,10)-head)/sheet*1u}
+xr4u u5 u4 vss rppd w=9.5u l={(step*pow(ratio,11)-head)/sheet*1u}
+xr3u u4 u3 vss rppd w=9.5u l={(step*pow(ratio,12)-head)/sheet*1u}
+xr2u u3 u2 vss rppd w=9.5u l={(step*pow(ratio,13)-head)/sheet*1u}
+xr1u u2 u1 vss rppd w=9.5u l={(step*pow(ratio,14)-head)/sheet*1u}
+xr0u u1 top_u vss rppd w=9.5u l={(step*pow(ratio,15)-head)/sheet*1u}
 
 * start-up
 * kick pulls both mirror gates low while either core is off. The sense pair turns on only when
