@@ -9,8 +9,8 @@ against 16.1 uA nominal, and that one current sets the gm of all three stages to
 
 Once the gain is taken out, the trip moves by 0.17 dB (sigma), which is what the detector and
 replica followers, the threshold divider and the comparator add. The gain spread needs a better
-matched untrimmed bias core (larger core devices, or more voltage across its resistor) and is
-left open.
+matched untrimmed bias core (larger core devices, or more voltage across its resistor), which
+the attempts below add.
 
 Attempts
 --------
@@ -90,8 +90,9 @@ root of its area, and the samples compare one to one with the base.
      - 26.06
      - 25.78
 
-Attempts 1 and 2 and the screening of attempt 3 come from the short deck, each on the
-uncommitted change on top of a6260cf (schematic). The testbench runs of attempt 3 follow below.
+The spreads of attempts 1 and 2 come from the short deck, each on its uncommitted change on top of
+a6260cf (schematic). Their corner gains come from the threshold testbench on the same changes,
+which the short deck matched to 0.001 dB. The testbench runs of attempt 3 follow below.
 
 1. m1 at 4u/1u and m2 at 16u/1u, four times the area at the same current. Pelgrom halves the
    offset, and the twin current's sigma falls from 6.0 % to 3.0 % as predicted. The reference
@@ -174,15 +175,17 @@ eight samples, a sigma of 0.25 dB, inside 26 dB within 0.5 dB. Over the first se
 upper trip spans 12.79 to 13.67 mV and the lower trip 11.28 to 12.16 mV, against 11.9 to 15.5 mV
 and 10.5 to 13.8 mV before. Sample 8 printed its gain (25.88 dB) and then stopped in the 2000 V/s
 ramp with "timestep too small" at vbn_u, as the comparator switched, so the run reports the row
-as not measured. The same sample on the base finished. A current kick of 2 uA for 20 ns into the
-twin's foot settles within 50 ns at every corner, with no ringing, so the core's own loop is not
-the cause. The core's loop gain is -1.8 at tt against -0.1 before, because m2 is four times
-sparser.
+as not measured. The same sample on the base finished. Run by hand outside the testbench with
+the ramps at a 1 ns step, sample 8 finishes, with an upper trip of 13.64 mV and a lower trip of
+12.14 mV, so the failure is numerical. The core's loop gain is -1.8 at tt against -0.1 before,
+because m2 is four times sparser, but the loop does not ring. A current kick of 2 uA for 20 ns
+into the twin's foot moves vbn_u by 2.4 mV, which is back within 0.1 mV 40 ns after the kick at
+every corner, against 130 to 140 ns before (short deck, corner models without mismatch).
 
 Two points stay open with attempt 3:
 
-* Sample 8's ramp in the threshold testbench, a convergence failure of the kind the step test
-  already works around with a 1 ns step.
+* Sample 8's 2000 V/s ramp in the threshold testbench, a convergence failure of the kind the step
+  test already works around with a 1 ns step. The testbench was left as it is.
 * At ff_hot m1 sits at 0.19 V of Vds with 0.25 V of Vov, at the edge of saturation, because m2's
   lower density drops the foot by 90 mV. The sign-off corners hold, but the crossings of the
   ranges were not run.
@@ -190,5 +193,6 @@ Two points stay open with attempt 3:
 The remaining 0.25 dB comes mostly from the tails against the twin's output diode and from the
 offset of the directly coupled stages, which compresses the third stage. Larger stage pairs would
 shrink the second term but move the stage poles and the reference device's match, and were not
-tried. Attempts 1 and 2 were not run through ``make threshold-mc``, and the threshold testbench
-ran at the corners only on attempt 3 and on attempt 1 at ss_cold.
+tried. Attempts 1 and 2 were not run through ``make threshold-mc``, nor through the start-up
+and bias testbenches. Their trips in the threshold testbench stay within the limits at all three
+corners (upper 12.71 to 15.11 mV, lower 11.36 to 13.30 mV).
