@@ -39,3 +39,14 @@ testbench completes at every crossing. At ss_passive_low it picks code 4 (9.73 M
 -2.4 %, Qp 2.02), with a least step of 3.21 % and a largest step of 3.96 %, and the other three
 crossings give the figures they gave before (trim testbench through ``signoff sim`` with
 ``benches/crossings.toml``, schematic, the include of commit ef2186d).
+
+Mismatch sample 8 at ss_cold
+----------------------------
+
+After the untrimmed bias twin grew, the sign-off run of commit 243f888 lost one mismatch sample:
+at ss_cold, sample 8's trim search in wake_tone and wake_2m5 found no operating point at code 14,
+and the wake rows at the ends reported no value for it. The wake testbenches' include now sets
+the twelve internal nodes of both bias cores too, at their typical values. Run again from the
+sign-off's own decks with that include, sample 8 picks code 14 and gives a delay of 0.69 us
+(wake_tone) and a flag of 4e-9 with the 2.5 MHz interferer (wake_2m5), and wake_tone at tt gives
+exactly the figures of the sign-off run.
