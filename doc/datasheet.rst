@@ -5,7 +5,7 @@ Devrez is an analog front end for IHP SG13G2 that watches the received-signal pa
 optical-link transceiver while the data path sleeps. When a 10 MHz management pilot tone of 25 mV
 peak or more appears at its input, it raises a sticky wake flag within 2 us. Interferers of 60 mV
 at 2.5 MHz and 40 MHz, and silence, leave the flag low. It runs from 1.08 to 1.32 V over -40 to
-105 C on sg13_lv devices, draws 1.73 mA at typical, and needs no clock.
+105 C on sg13_lv devices, draws 1.87 mA at typical, and needs no clock.
 
 The signal path is a Neag 2 universal gm-C biquad (Analysis and Comparison of Universal gm-C
 Biquad Structures, section II.4) in band-pass, built from fully differential sg13_lv
@@ -117,25 +117,25 @@ Every row of this table is the specification's, judged by ``signoff run signoff/
 =======================================================  ====================  ===========  ===========  ===========
 Figure                                                   Limit                 tt           ss_cold      ff_hot
 =======================================================  ====================  ===========  ===========  ===========
-f0 after trim (MHz)                                      9.5 to 10.5           9.86         9.98         9.90
+f0 after trim (MHz)                                      9.5 to 10.5           9.86         9.98         9.89
 Trim code in use                                         one per corner        8            14           3
-f0 at the mid-scale code, untrimmed (MHz)                reported              9.86         7.85         11.76
-Qp                                                       1.7 to 2.3            1.95         1.99         1.73
-f0 shift with 100 fF on each side of node 4 (%)          at most 2             0.003        0.002        0.009
-THD at node 1, 60 mV peak at 10 MHz (dB)                 at most -40           -58.0        -54.8        -64.5
-THD, stretch goal (dB)                                   at most -46           -58.0        -54.8        -64.5
-Noise at node 1, 5 to 20 MHz, from .noise (uVrms)        stretch, 120          132          112          149
-Wake delay, 25 mV tone (us)                              at most 2             0.56         0.69         0.61
-Wake delay, eight mismatch samples (us)                  at most 2             0.50 to 0.73 0.59 to 1.01 0.54 to 0.81
+f0 at the mid-scale code, untrimmed (MHz)                reported              9.86         7.85         11.75
+Qp                                                       1.7 to 2.3            1.95         2.00         1.73
+f0 shift with 100 fF on each side of node 4 (%)          at most 2             0.004        0.003        0.010
+THD at node 1, 60 mV peak at 10 MHz (dB)                 at most -40           -58.1        -54.7        -65.0
+THD, stretch goal (dB)                                   at most -46           -58.1        -54.7        -65.0
+Noise at node 1, 5 to 20 MHz, from .noise (uVrms)        stretch, 120          134          113          151
+Wake delay, 25 mV tone (us)                              at most 2             0.56         0.68         0.60
+Wake delay, eight mismatch samples (us)                  at most 2             0.53 to 0.61 0.62 to 0.78 0.56 to 0.66
 Flag with 60 mV at 2.5 MHz (share of vdd)                at most 0.1           6e-8         4e-9         7e-6
 Flag with 60 mV at 2.5 MHz, mismatch (share of vdd)      at most 0.1           under 8e-8   under 5e-9   under 9e-6
 Flag with 60 mV at 40 MHz (share of vdd)                 at most 0.1           6e-8         4e-9         7e-6
 Flag with no input (share of vdd)                        at most 0.1           6e-8         4e-9         7e-6
 Flag with no input, mismatch (share of vdd)              at most 0.1           under 8e-8
-Supply current, idle (mA)                                at most 2.2           1.73
-Least common-mode phase margin, nodes 1 to 4 (deg)       at least 45           54.4         51.1         71.0
-Bias current after slow and fast supply ramps (uA)       at least 2            16.9         11.0         26.7
-Model f0 against the transistors' (%)                    at most 2             0.05         0.06         0.07
+Supply current, idle (mA)                                at most 2.2           1.87
+Least common-mode phase margin, nodes 1 to 4 (deg)       at least 45           57.8         53.1         70.7
+Bias current after slow and fast supply ramps (uA)       at least 2            16.9         11.1         26.7
+Model f0 against the transistors' (%)                    at most 2             0.05         0.08         0.05
 =======================================================  ====================  ===========  ===========  ===========
 
 The THD, noise and f0 rows measure the biquad from in3 to node 1. The wake rows run the whole
@@ -148,18 +148,18 @@ The project adds rows of its own, from the same run:
 =======================================================  ====================  ===========  ===========  ===========
 Figure                                                   Limit                 tt           ss_cold      ff_hot
 =======================================================  ====================  ===========  ===========  ===========
-Node common modes against vcm, nodes 1 to 4 (mV)         within 25             0.9 to 1.9   0.8 to 2.5   -0.1 to 1.6
+Node common modes against vcm, nodes 1 to 4 (mV)         within 25             0.0 to 2.5   0.2 to 5.1   -1.6 to 2.1
 Gain from in3 to node 1 at f0                            0.85 to 1.15          1.04         1.05         0.94
-Largest trim step (%)                                    under 4               3.88         3.95         3.82
-Least trim step, f0 rising with the code (%)             at least 0.5          3.71         3.75         3.55
-Drift of the trimmed f0 from the trim point (%)          within 2.8            0.00         -1.30        -2.56
-Upper trip at node 1, the wake threshold (mV)            at most 17.4          12.90        12.63        15.04
-Lower trip at node 1 (mV)                                at least 8.8          11.43        11.29        13.23
-Lower trip over the 2.5 MHz interferer (dB)              at least 1            6.49         4.92         9.31
-Detector over replica, 25 mV tone (mV)                   at least 10           46.8         41.7         24.6
-Replica over detector, 2.5 MHz (mV)                      at least 10           30.6         28.6         30.5
-Replica over detector, 40 MHz (mV)                       at least 10           42.7         43.3         38.0
-Replica over detector, no input (mV)                     at least 10           44.1         45.5         39.4
+Largest trim step (%)                                    under 4               3.88         3.94         3.81
+Least trim step, f0 rising with the code (%)             at least 0.5          3.70         3.74         3.54
+Drift of the trimmed f0 from the trim point (%)          within 2.8            0.00         -1.27        -2.59
+Upper trip at node 1, the wake threshold (mV)            at most 17.4          12.95        12.49        14.75
+Lower trip at node 1 (mV)                                at least 8.8          11.48        11.16        12.97
+Lower trip over the 2.5 MHz interferer (dB)              at least 1            6.52         4.82         9.13
+Detector over replica, 25 mV tone (mV)                   at least 10           46.2         42.7         25.8
+Replica over detector, 2.5 MHz (mV)                      at least 10           30.7         28.2         30.1
+Replica over detector, 40 MHz (mV)                       at least 10           42.7         43.2         37.9
+Replica over detector, no input (mV)                     at least 10           44.1         45.5         39.3
 Flag back after a 0.2 us clear during the tone           at least 0.9          0.999        0.999        0.999
 Flag after the tone ends and a 2 us clear                at most 0.1           6e-8         4e-9         7e-6
 =======================================================  ====================  ===========  ===========  ===========
@@ -174,12 +174,14 @@ bias block at the corner's trim code and loads it as in the biquad.
 =======================================================  ====================  ===========  ===========  ===========
 Figure                                                   Limit                 tt           ss_cold      ff_hot
 =======================================================  ====================  ===========  ===========  ===========
-Node 4 resonance (MHz)                                   at least 100          117.2        125.7        101.0
-Node 4 capacitance a side (fF)                           stretch, 175          177          173          216
+Node 4 resonance (MHz)                                   at least 100          133.4        140.5        118.7
+Node 4 capacitance a side (fF)                           stretch, 175          127          124          144
 =======================================================  ====================  ===========  ===========  ===========
 
 The core itself is extracted, but the blocks around it in this testbench stay schematic, so the
-sign-off holds the resonance row to the schematic and it stays listed as open.
+sign-off holds the resonance row to the schematic and it stays listed as open. Node 4's
+capacitance was 216 fF a side at ff_hot before g6's cascodes were halved and g7's and g8's input
+pairs shortened (``doc/failures/gyrator-node4-extracted-budget.rst``).
 
 Behavioural model
 ~~~~~~~~~~~~~~~~~
@@ -198,12 +200,12 @@ at the same code.
 =======================================================  ===========  ===========  ===========
 Figure                                                   tt           ss_cold      ff_hot
 =======================================================  ===========  ===========  ===========
-f0, transistors and model (MHz)                          9.857, 9.852 9.976, 9.970 9.896, 9.889
-Qp, transistors and model                                1.95, 1.90   1.99, 1.93   1.73, 1.70
+f0, transistors and model (MHz)                          9.856, 9.851 9.977, 9.969 9.894, 9.888
+Qp, transistors and model                                1.95, 1.90   2.00, 1.93   1.73, 1.70
 Gain at f0, transistors and model                        1.04, 0.99   1.05, 1.00   0.94, 0.90
 Unit cell gm (uS)                                        159.7        177.2        146.4
-C1, C2 a side (pF)                                       10.26, 10.29 11.25, 11.29 9.30, 9.34
-Node 4 capacitance a side (fF)                           175          171          214
+C1, C2 a side (pF)                                       10.26, 10.29 11.25, 11.28 9.30, 9.34
+Node 4 capacitance a side (fF)                           125          123          142
 =======================================================  ===========  ===========  ===========
 
 The model's Qp and gain at f0 sit 3 to 5 % under the transistors', because the model leaves out
@@ -211,7 +213,9 @@ the cells' excess phase. Only f0 is held to a limit.
 
 The sweeps below are too long for CI. They run on the model with its parameters fitted at tt
 (the trip sweep refits at each point), by ``make selectivity``, ``make trip-sweep`` and
-``make delay-sweep`` on commit ad9dd4d. The amplitudes are differential peaks of the source
+``make delay-sweep`` on commit ad9dd4d, and were not run again after node 2's common-mode
+amplifier, node 4's devices and the untrimmed bias twin changed (commits 59649c0, a81d2a8 and
+5cbf128). The post-amplifier's gain at tt moved by under 0.1 dB with those changes. The amplitudes are differential peaks of the source
 behind 1 kOhm a pin, and the delay runs from the tone's start to the comparator's edge. The flag
 follows that edge within about 0.6 ns at the slow library corner, from the flow's setup slack.
 
@@ -262,18 +266,24 @@ Runs
 Run                                                Figures
 =================================================  ============================================
 ``signoff run signoff/devrez.toml``, commit        every row of the receiver, the model's f0 and
-cba5742, 2026-12-24, SIGNOFF PASS                  fits, the flag logic, its flow and testbench
-``signoff run signoff/gyrator.toml``, same         the drawn core's rows, DRC, LVS and extraction
-commit, SIGNOFF OPEN
+243f888, 2026-12-24                                fits, the flag logic, its flow and testbench
+wake_tone and wake_2m5 at ss_cold, sample 8,       that sample's wake delay and 2.5 MHz flag
+from the sign-off's decks with commit 4323af9
+``signoff run signoff/gyrator.toml``, commit       the drawn core's rows, DRC, LVS and extraction
+243f888, SIGNOFF OPEN
 ``make selectivity``, ``make trip-sweep`` and      the model's sweeps and their curves
 ``make delay-sweep``, commit ad9dd4d
 ``make bandpass-plot``, commit 12310c4             the band-pass curves
-``make crossings``, commit 52a6254                 the crossings of the ranges (``doc/crossings.rst``)
+``make crossings``, commits ab90660 and 243f888    the crossings of the ranges (``doc/crossings.rst``)
 =================================================  ============================================
 
-Both sign-off runs simulate the gyrator core as extracted from its drawn layout and every other
-block as schematic, with junction areas and estimated wire loads. The sign-off labels these
-figures as schematic, because the blocks around the core have no layout.
+The receiver's sign-off run of commit 243f888 met every row but the two mismatch rows at the ends
+of the range, where sample 8 at ss_cold found no operating point at code 14 in its trim search
+and gave no value. Commit 4323af9 starts the wake testbenches from the bias cores' running
+state, and that sample then meets both rows (0.69 us, 4e-9 of the supply). Both sign-off runs
+simulate the gyrator core as extracted from its drawn layout and every other block as schematic,
+with junction areas and estimated wire loads. The sign-off labels these figures as schematic,
+because the blocks around the core have no layout.
 
 Limitations
 -----------
@@ -281,10 +291,11 @@ Limitations
 The rows below are not met, and each stands in ``signoff/pending`` with its reason.
 
 * The noise stretch goal of 120 uVrms is missed at tt and ff_hot.
-* The drawn core's node 4 carries 177 fF a side at tt and 216 fF at ff_hot against the 175 fF
-  budget, a stretch row. The resonance still clears 100 MHz at every corner, by 1 MHz at ff_hot.
-* At the crossings of the ranges, outside the sign-off corners, the trimmed f0 misses by 0.06 MHz
-  (ss, -40 C, 1.32 V) and 0.14 MHz (ff, 105 C, 1.08 V), node 2's common-mode loop has 44.0 degrees,
-  and Qp falls to 1.62 and 1.66 where the gm cell's gain falls to 22 and 42.
-* Under mismatch the post-amplifier's gain spans 24.85 to 27.07 dB at tt (a sigma of 0.77 dB),
-  against 26 dB within 0.5 dB at the corners. The trips still hold in every sample.
+* At the crossings of the ranges, outside the sign-off corners, the trimmed f0 misses by 0.07 MHz
+  (ss, -40 C, 1.32 V) and 0.15 MHz (ff, 105 C, 1.08 V), and Qp falls to 1.63 and 1.66 where the
+  gm cell's gain falls to 22 and 42.
+* The post-amplifier's gain spans 25.83 to 26.45 dB over eight mismatch samples at tt, inside
+  26 dB within 0.5 dB, but ``make threshold-mc`` stops in one sample's trip ramp on a time step,
+  so that run does not report the row.
+* The node 4 resonance is met on the extracted core but held to the schematic, because the blocks
+  around the core in its testbench have no layout.

@@ -123,16 +123,12 @@ The third attempt is committed on top of a6260cf. Its sizes are node 2's amplifi
 xcm2, with ws = 0.75 um (was 1 um) and ciw = 92 um (was 65 um). The common-mode amplifiers that the
 model testbench places for node 2 follow it. C1, C2 and every other cell are unchanged.
 
-Not run
-~~~~~~~
+Later runs
+~~~~~~~~~~
 
-The following were not run on the third attempt, and the sign-off and ``make crossings`` must be
-run again:
-
-- the other three crossings, where ff_hot_low has the least sense headroom of all (vcm at 0.64 of
-  1.08 V on fast devices at 105 C)
-- the trim testbench at ss_cold and ff_hot, so node 2's common mode there is known only from the
-  operating point above
-- the wake, THD, noise, supply and model testbenches, and a start-up from a supply ramp, which
-  the slower integrator of node 2 now settles more slowly
-- mismatch: the 0.75 um pairs have 25 % less gate area, which raises their offset by about 15 %
+With the third attempt merged, the crossings run (commit ab90660, schematic) gives least margins
+of 49.1, 72.5, 52.7 and 63.7 degrees at ss_cold_high, ff_hot_low, ss_passive_low and
+ff_passive_high, and the sign-off run of commit 243f888 gives 57.8, 53.1 and 70.7 degrees at tt,
+ss_cold and ff_hot, with node 2's common mode at -0.05, 0.19 and -1.58 mV and the wake, THD,
+noise, supply and model rows met (noise is a stretch row and stays over its goal). The 0.75 um
+pairs ran in the eight mismatch samples of the wake rows, which all meet their limits.

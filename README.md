@@ -21,75 +21,78 @@ detector, and a hysteretic comparator set a reset-dominant flag latch.
 
 ## Results
 
-The figures below come from the run `signoff run signoff/devrez.toml` of commit cba5742 on
-2026-12-24, which ends in SIGNOFF PASS, with the gyrator core extracted from its drawn layout
-(C only) and every other block as schematic, unless a row says otherwise. The gyrator
-configuration's two rows come from `signoff run signoff/gyrator.toml` of the same commit, on the
-extracted core, where DRC shows zero errors and LVS matches; it ends in SIGNOFF OPEN because its
-resonance row stays listed. Rows that are not met stand in `signoff/pending` with their reasons.
-Mismatch rows use eight fixed-seed samples. `doc/datasheet.rst` carries the same figures with the
-model's sweeps and the curves.
+The figures below come from the run `signoff run signoff/devrez.toml` of commit 243f888 on
+2026-12-24, with the gyrator core extracted from its drawn layout (C only) and every other block
+as schematic, unless a row says otherwise. That run passed every row but two mismatch rows at
+ss_cold, where sample 8's trim search found no operating point at code 14. The wake testbenches
+now start from the bias cores' running state, and sample 8 of wake_tone and wake_2m5 at ss_cold,
+run again from the sign-off's decks with that change (commit 4323af9), gives a delay of 0.69 us and
+a flag of 4e-9 at code 14. The same change left wake_tone at tt exactly as in the sign-off run.
+The gyrator configuration's two rows come from `signoff run signoff/gyrator.toml` on the same
+design, on the extracted core, where DRC shows zero errors and LVS matches. Rows that are not met
+stand in `signoff/pending` with their reasons. Mismatch rows use eight fixed-seed samples.
+`doc/datasheet.rst` carries the same figures with the model's sweeps and the curves.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| f0 after trim | 9.5 to 10.5 MHz | 9.86 (code 8) | 9.98 (code 14) | 9.90 (code 3) | met |
-| f0 at mid-scale code | reported | 9.86 | 7.85 | 11.76 | reported |
-| Qp | 1.7 to 2.3 | 1.95 | 1.99 | 1.73 | met |
-| f0 shift with 100 fF on node 4 | at most 2 % | 0.003 | 0.002 | 0.009 | met |
-| THD, 60 mV at 10 MHz | at most -40 dB | -58.0 | -54.8 | -64.5 | met |
-| THD stretch | at most -46 dB | -58.0 | -54.8 | -64.5 | met |
-| Output noise, 5 to 20 MHz (from .noise) | stretch, 120 uVrms | 132 | 112 | 149 | missed at tt and ff_hot |
-| Wake delay, 25 mV tone | at most 2 us | 0.56 | 0.69 | 0.61 | met |
-| Wake delay under mismatch | at most 2 us | 0.50 to 0.73 | 0.59 to 1.01 | 0.54 to 0.81 | met |
+| f0 after trim | 9.5 to 10.5 MHz | 9.86 (code 8) | 9.98 (code 14) | 9.89 (code 3) | met |
+| f0 at mid-scale code | reported | 9.86 | 7.85 | 11.75 | reported |
+| Qp | 1.7 to 2.3 | 1.95 | 2.00 | 1.73 | met |
+| f0 shift with 100 fF on node 4 | at most 2 % | 0.004 | 0.003 | 0.010 | met |
+| THD, 60 mV at 10 MHz | at most -40 dB | -58.1 | -54.7 | -65.0 | met |
+| THD stretch | at most -46 dB | -58.1 | -54.7 | -65.0 | met |
+| Output noise, 5 to 20 MHz (from .noise) | stretch, 120 uVrms | 134 | 113 | 151 | missed at tt and ff_hot |
+| Wake delay, 25 mV tone | at most 2 us | 0.56 | 0.68 | 0.60 | met |
+| Wake delay under mismatch | at most 2 us | 0.53 to 0.61 | 0.62 to 0.78 | 0.56 to 0.66 | met |
 | Flag, 60 mV at 2.5 MHz | at most 0.1 of vdd | 6e-8 | 4e-9 | 7e-6 | met |
 | Flag, 2.5 MHz, mismatch | at most 0.1 of vdd | under 8e-8 | under 5e-9 | under 9e-6 | met |
 | Flag, 60 mV at 40 MHz | at most 0.1 of vdd | 6e-8 | 4e-9 | 7e-6 | met |
 | Flag, no input | at most 0.1 of vdd | 6e-8 | 4e-9 | 7e-6 | met |
 | Flag, no input, mismatch | at most 0.1 of vdd | under 8e-8 | | | met |
-| Supply current, idle | at most 2.2 mA | 1.73 | | | met |
-| Common-mode phase margin | at least 45 deg | 54.4 | 51.1 | 71.0 | met |
-| Bias start-up current | at least 2 uA | 16.9 | 11.0 | 26.7 | met |
-| Model f0 against transistors | at most 2 % | 0.05 | 0.06 | 0.07 | met |
+| Supply current, idle | at most 2.2 mA | 1.87 | | | met |
+| Common-mode phase margin | at least 45 deg | 57.8 | 53.1 | 70.7 | met |
+| Bias start-up current | at least 2 uA | 16.9 | 11.1 | 26.7 | met |
+| Model f0 against transistors | at most 2 % | 0.05 | 0.08 | 0.05 | met |
 | Logic testbench failures, unknowns after reset | 0 | 0, 0 | | | met |
 | Flow worst slack, slow and fast libraries | at least 0 ns | 0.536, 0.241 | | | met |
 | Flow routing, DRC and antenna violations | 0 | 0 | | | met |
-| Node 4 resonance (gyrator) | at least 100 MHz | 117.2 | 125.7 | 101.0 | met on the extracted core, listed in pending because the blocks around it are schematic |
-| Node 4 capacitance a side (gyrator) | stretch, 175 fF | 177 | 173 | 216 | missed at tt and ff_hot |
+| Node 4 resonance (gyrator) | at least 100 MHz | 133.4 | 140.5 | 118.7 | met on the extracted core, listed in pending because the blocks around it are schematic |
+| Node 4 capacitance a side (gyrator) | stretch, 175 fF | 127 | 124 | 144 | met |
 
 The project's own rows, from the same run:
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Node common modes against vcm, nodes 1 to 4 | within 25 mV | 0.9 to 1.9 | 0.8 to 2.5 | -0.1 to 1.6 | met |
+| Node common modes against vcm, nodes 1 to 4 | within 25 mV | 0.0 to 2.5 | 0.2 to 5.1 | -1.6 to 2.1 | met |
 | Gain from in3 to node 1 at f0 | 0.85 to 1.15 | 1.04 | 1.05 | 0.94 | met |
-| Largest trim step | under 4 % | 3.88 | 3.95 | 3.82 | met |
-| Least trim step (f0 rises with the code) | at least 0.5 % | 3.71 | 3.75 | 3.55 | met |
-| Drift from the trim point | within 2.8 % | 0.00 | -1.30 | -2.56 | met |
-| Upper trip at node 1 | at most 17.4 mV | 12.90 | 12.63 | 15.04 | met |
-| Lower trip at node 1 | at least 8.8 mV | 11.43 | 11.29 | 13.23 | met |
-| Lower trip over the interferer | at least 1 dB | 6.49 | 4.92 | 9.31 | met |
-| Detector over replica, 25 mV tone | at least 10 mV | 46.8 | 41.7 | 24.6 | met |
-| Replica over detector, 2.5 MHz, 40 MHz, idle | at least 10 mV | 30.6, 42.7, 44.1 | 28.6, 43.3, 45.5 | 30.5, 38.0, 39.4 | met |
+| Largest trim step | under 4 % | 3.88 | 3.94 | 3.81 | met |
+| Least trim step (f0 rises with the code) | at least 0.5 % | 3.70 | 3.74 | 3.54 | met |
+| Drift from the trim point | within 2.8 % | 0.00 | -1.27 | -2.59 | met |
+| Upper trip at node 1 | at most 17.4 mV | 12.95 | 12.49 | 14.75 | met |
+| Lower trip at node 1 | at least 8.8 mV | 11.48 | 11.16 | 12.97 | met |
+| Lower trip over the interferer | at least 1 dB | 6.52 | 4.82 | 9.13 | met |
+| Detector over replica, 25 mV tone | at least 10 mV | 46.2 | 42.7 | 25.8 | met |
+| Replica over detector, 2.5 MHz, 40 MHz, idle | at least 10 mV | 30.7, 42.7, 44.1 | 28.2, 43.2, 45.5 | 30.1, 37.9, 39.3 | met |
 | Flag back after a clear during the tone | at least 0.9 | 0.999 | 0.999 | 0.999 | met |
 | Flag after the tone ends and a 2 us clear | at most 0.1 | 6e-8 | 4e-9 | 7e-6 | met |
 
 The model testbench fits the Verilog-A model at each corner from block runs and compares it with
-the transistor biquad at the same trim code: f0 is 9.852, 9.970 and 9.889 MHz against the
-transistors' 9.857, 9.976 and 9.896 MHz at tt, ss_cold and ff_hot. The three planted faults of
+the transistor biquad at the same trim code: f0 is 9.851, 9.969 and 9.888 MHz against the
+transistors' 9.856, 9.977 and 9.894 MHz at tt, ss_cold and ff_hot. The three planted faults of
 this configuration (a swapped trim select, a short C1 half that the model does not see, and an
-edge-clocked flag) are each caught, and so is the gyrator configuration's open g8 input in the
-layout.
+edge-clocked flag) are each caught in that run, and so is the gyrator configuration's open g8
+input in the layout.
 
-Over the eight samples at tt, the detector-to-replica margin has a sigma of 2.7 mV with the
-2.5 MHz interferer (28.8 to 37.0 mV) and 1.5 mV with no input. With the 25 mV tone it is 9.8 mV
-(26.5 to 56.5 mV), because the tone sits far above the threshold and its margin follows the
-post-amplifier's gain. At the ends the tone's margin spans 18.1 to 53.7 mV at ss_cold and 12.6 to
-29.0 mV at ff_hot over the eight samples, and the 2.5 MHz margin 25.6 to 37.2 and 28.9 to
-35.1 mV. The post-amplifier's gain at 10 MHz is 26.35 dB at tt, 25.96 dB at ss_cold and 25.62 dB
-at ff_hot (threshold testbench, same run); over eight mismatch samples at tt it spans 24.85 to
-27.07 dB, a sigma of 0.77 dB (`make threshold-mc` on commit 52a6254, schematic). wake_40m prints
-the peak of node 4: 67 mV at tt, 59 mV at ss_cold and 77 mV at ff_hot. The crossings of the
-ranges are recorded in `doc/crossings.rst`.
+Over the eight samples at tt, the detector-to-replica margin spans 28.6 to 33.6 mV with the
+2.5 MHz interferer and 41.9 to 46.1 mV with no input. With the 25 mV tone it spans 36.3 to
+50.1 mV, because the tone sits far above the threshold and its margin follows the post-amplifier's
+gain. At the ends the tone's margin spans 29.6 to 46.8 mV at ss_cold and 18.4 to 28.5 mV at ff_hot,
+and the 2.5 MHz margin 26.3 to 33.3 and 27.4 to 32.5 mV. The post-amplifier's gain at 10 MHz is
+26.32 dB at tt, 26.06 dB at ss_cold and 25.78 dB at ff_hot (threshold testbench, same run). Over
+eight mismatch samples at tt it spans 25.83 to 26.45 dB, a sigma of 0.25 dB (`make threshold-mc`,
+where sample 8's trip ramp then stopped on a time step, see doc/failures/postamp-gain-mismatch.rst).
+wake_40m prints the peak of node 4: 68 mV at tt, 63 mV at ss_cold and 75 mV at ff_hot. The
+crossings of the ranges are recorded in `doc/crossings.rst`.
 
 ## Ports
 
@@ -174,13 +177,16 @@ gyrator core and then runs `signoff run` on every configuration in `signoff/`.
 
 ## Open work
 
-`signoff/pending` is the complete list. In short, the trimmed f0 now holds its drift budget at the
-three sign-off corners, but misses by 0.06 and 0.14 MHz at two crossings of the ranges, where the
-gm cells' own supply and temperature terms add. The gm cell's A0 is under the porting note's 50
-at ff_hot and at two crossings, where Qp falls under 1.7. Node 4 carries 216 fF a side in the
-drawn core at ff_hot against 175 fF, and the resonance there clears 100 MHz by 1 MHz. The
-Verilog-A model, the flag logic and the datasheet are not built yet.
+`signoff/pending` is the complete list, and each of its rows has three recorded attempts in
+`doc/failures/`. The trimmed f0 holds its drift budget at the three sign-off corners but misses by
+0.07 and 0.15 MHz at two crossings of the ranges, where the gm cells' own supply and temperature
+terms add. The gm cell's A0 is under the porting note's 50 at ff_hot and at two crossings, where
+Qp falls under 1.7, because its cascodes and loads run out of headroom there. The noise stretch
+goal is missed at tt and ff_hot. The post-amplifier's gain spread under mismatch is now inside
+its window, but `make threshold-mc` stops on a time step in one sample's trip ramp. The node 4
+resonance row is met on the extracted core but held to the schematic, because the blocks around
+the core have no layout.
 
-The whole CI run took 1997 s (33 minutes) on 8 cores in a fresh clone of commit 572808e, since
-the wake testbenches bisect the trim search (about 55 minutes before). `.ci/run` prints each
-testbench's wall time and the whole run's.
+The last whole CI run timed here took 2177 s (36 minutes) on 8 cores in a fresh clone, before
+the model, logic and flow testbenches were added. `.ci/run` prints each testbench's wall time and
+the whole run's.
