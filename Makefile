@@ -25,8 +25,15 @@ setup:
 	done
 	@test -f "$$FLOW_HOME/Makefile" || { echo "setup: FLOW_HOME has no stock flow"; exit 1; }
 
+# Build the drawn core and the flag's gate-level netlist where a fresh clone has neither
+build/layout/gyrator.gds:
+	$(MAKE) layout
+
+build/logic/wake_flag.sp:
+	$(MAKE) logic
+
 # Run the four wake testbenches side by side at one corner, without mismatch samples
-sim: setup
+sim: setup build/layout/gyrator.gds build/logic/wake_flag.sp
 	@rm -rf build/sim && mkdir -p build/sim
 	@pids=""; for bench in $(WAKE); do \
 		( $(SIGNOFF) sim signoff/devrez.toml $$bench --corner $(CORNER) --samples 0 -j 1 \
@@ -36,18 +43,23 @@ sim: setup
 	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; exit $$status
 
 # Run the wake testbenches with their mismatch samples, about 15 minutes on 8 cores
-sim-mc: setup
+sim-mc: setup build/layout/gyrator.gds build/logic/wake_flag.sp
 	$(SIGNOFF) sim signoff/devrez.toml $(WAKE) --out build/sim-mc
 
 # Run the threshold chain with eight mismatch samples at typical, outside the sign-off
 threshold-mc: setup
 	$(SIGNOFF) sim benches/threshold_mc.toml threshold --out build/threshold-mc
 
-# Run the block testbenches once at the crossings of the supply, temperature and passive ranges
+# Run the block testbenches at the passives against the transistors and at fast and cold, and the
+# whole receiver at the hot, low-supply and cold, high-supply ends of each process
 CROSSINGS := gmcell postamp detector comparator bias_trim trim cmfb threshold
-crossings: setup
-	$(SIGNOFF) sim benches/crossings.toml $(CROSSINGS) --out build/crossings/blocks
-	$(SIGNOFF) sim benches/crossings.toml wake_2m5 --corner ff_hot_low --out build/crossings/wake_2m5
+CROSSING_BLOCKS := ss_passive_low,ff_passive_high,ff_cold_high
+CROSSING_ENDS := tt_hot_low,tt_cold_high,ss_hot_low,ss_cold_high,ff_hot_low,ff_cold_high
+crossings: setup build/layout/gyrator.gds build/logic/wake_flag.sp
+	$(SIGNOFF) sim benches/crossings.toml $(CROSSINGS) --corner $(CROSSING_BLOCKS) \
+		--out build/crossings/blocks
+	$(SIGNOFF) sim benches/crossings.toml wake_tone wake_2m5 --corner $(CROSSING_ENDS) --samples 0 \
+		--out build/crossings/wake
 
 # Run the unit tests, then the sign-off on every configuration
 test: unit signoff
@@ -161,8 +173,7 @@ trip-plot: plot-setup
 
 # Record the model's sweeps at typical, each after its own block runs and fit
 # The drawn core is made only when it is missing, because other runs may be reading it.
-model-layout: setup
-	@test -s build/layout/gyrator.gds || $(MAKE) layout
+model-layout: setup build/layout/gyrator.gds
 
 selectivity: setup model-layout
 	rm -rf build/model/selectivity-run && mkdir -p build/model

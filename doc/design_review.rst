@@ -214,3 +214,63 @@ Review of the revised plan
      - serious
      - Detector and replica followers, threshold reference and comparator pair sized for matching.
      - the mismatch rows at tt, ss_cold and ff_hot, and the sigma of ``margin_mv`` in the README
+
+Review of the operating range
+-----------------------------
+
+The plan was reviewed again once the closed design passed its three corners, with runs of the trim
+testbench at the supply and temperature ends of each process.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 34 8 24 16
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Corners that hide the range
+     - With each process's code found at 1.2 V and 27 C, f0 reaches 8.83 MHz (tt, 105 C,
+       1.08 V), 10.55 and 10.61 MHz (ss and ff, -40 C, 1.32 V) and 6.32 MHz (ss, 105 C,
+       1.08 V), and Qp falls to 1.60, 1.04 and 1.63 at the hot, low-supply ends. The sign-off
+       corners pair slow with cold and fast with hot, where the terms cancel.
+     - serious
+     - A fourth corner, ss_hot, and the rows f0 and qp at the four supply and temperature ends of
+       each process. The node common modes, the gain at f0 and the drift run at the same points.
+     - the rows f0 and qp at the twelve points, the project's trim rows with the same points, and
+       ``make crossings`` for the passives, ff at -40 C and the whole receiver at the ends
+       (``doc/crossings.rst``). The misses stand in ``signoff/pending``.
+   * - Headroom at slow, hot and low supply
+     - On ss at 105 C and 1.08 V the cells' tails sit at 0.15 V, the load bias at 0.28 V, the
+       common-mode amplifiers rail and the receiver does not wake for the 25 mV tone.
+     - serious
+     - Not fixed here. The core is to be redesigned for the range (every device 50 mV beyond
+       saturation at the twelve points).
+     - every row at ss_hot, and the start figures of the wake testbenches. The misses stand in
+       ``signoff/pending``.
+   * - gm against 1/R over temperature
+     - On tt the trimmed f0 sits 10.4 % under its trim point at 105 C and 1.08 V, against about
+       1.2 % from the rppd's own temperature coefficient.
+     - serious
+     - Not fixed here. It needs a reference at the cells' own operating point, within the 2.0 %
+       temperature and 0.8 % supply drift.
+     - the row f0 and ``trim.drift_pct`` at the twelve points
+   * - CI cost
+     - A clean-clone run took 217 CPU-minutes and 35 minutes on 8 cores, 85 % of it in 96
+       whole-circuit transients at a 1 ns step limit. The fourth corner and the twelve points add
+       about 60 CPU-minutes, which a 2-core machine cannot finish within 120 minutes.
+     - serious
+     - The wake testbenches start from a converged operating point with the latch held clear
+       (wake_idle keeps its supply ramp) and run at a 2 ns step limit. The trim search decides
+       each code from the sign of the phase at 10 MHz and sweeps only the last two codes. The
+       16-code sweep moved to the ``steps`` testbench, at the corners alone.
+     - the CPU time and wall time that ``.ci/run`` prints, and the before-and-after figures in
+       ``doc/testbench-speed.rst``
+   * - The gyrator testbench's cells
+     - The gyrator testbench listed the bias, gm cell, common-mode amplifier, post-amplifier and
+       detector beside the core, so the sign-off held node4_resonance to the schematic.
+     - serious
+     - The testbench lists the drawn core alone, and its deck includes the fixture around the
+       core from ``ip/`` as schematic.
+     - the gyrator configuration's verdict at its four corners
