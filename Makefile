@@ -72,6 +72,7 @@ unit: setup
 	tclsh tests/logic.test
 	tclsh tests/flow.test
 	tclsh tests/model.test
+	tclsh tests/results.test
 
 signoff: setup layout logic
 	@for config in $(CONFIGS); do \
