@@ -33,14 +33,8 @@ ibrk3 0 cm3g dc 0 ac {isw*(brk==3)}
 vbrk4 cm4g cm4c dc 0 ac {(1-isw)*(brk==4)}
 ibrk4 0 cm4g dc 0 ac {isw*(brk==4)}
 
-* running state of the bias and the core, so the operating point needs no source stepping
-.nodeset v(xbias.kick)=0 v(xbias.run)=1.2 v(xbias.sense)=1.2
-* The bias cores' own nodes too: at ss with bcs passives, code 15 found no operating point from
-* the mirror gates alone.
-.nodeset v(xbias.pg_f)={vsup-0.69} v(xbias.foot_f)=0.42 v(xbias.sel_f)=0.55 v(xbias.d2_f)=0.35
-+ v(xbias.vbc_f)=0.83 v(xbias.sb_f)=0.37
-.nodeset v(xbias.pg_u)={vsup-0.63} v(xbias.top_u)=0.55 v(xbias.foot_u)=0.40 v(xbias.d2_u)=0.34
-+ v(xbias.vbc_u)=0.79 v(xbias.sb_u)=0.35
-.nodeset v(out1p)={vcore} v(out1n)={vcore} v(out2p)={vcore} v(out2n)={vcore}
-+ v(xbq.n3p)={vcore} v(xbq.n3n)={vcore} v(n4p)={vcore} v(n4n)={vcore}
-+ v(cm1c)={vsup-0.69} v(cm2c)={vsup-0.69} v(cm3c)={vsup-0.69} v(cm4c)={vsup-0.69}
+* running state of the bias and the core
+.include state.inc
+xstate xbias.kick xbias.run xbias.sense xbias.pg_f xbias.foot_f xbias.sel_f xbias.d2_f xbias.vbc_f
++ xbias.sb_f xbias.pg_u xbias.top_u xbias.foot_u xbias.d2_u xbias.vbc_u xbias.sb_u
++ out1p out1n out2p out2n xbq.n3p xbq.n3n n4p n4n cm1c cm2c cm3c cm4c state

@@ -26,15 +26,10 @@ xdut vdd 0 inp inn trim3 trim2 trim1 trim0 clr_n wake wakerx
 xload wake_b wake vdd 0 sg13g2_inv_1
 .include ../ip/wakerx.sp
 
-* running state of the bias and the core, so the trim search needs no source stepping
-.nodeset v(xdut.xbias.kick)=0 v(xdut.xbias.run)=1.2 v(xdut.xbias.sense)=1.2
-* Both bias cores' own nodes too, at their typical values: at ss_cold one mismatch sample found
-* no operating point at code 14 from the mirror gates alone.
-.nodeset v(xdut.xbias.pg_f)={vsup-0.56} v(xdut.xbias.foot_f)=0.34 v(xdut.xbias.sel_f)=0.44
-+ v(xdut.xbias.d2_f)=0.29 v(xdut.xbias.vbc_f)=0.67 v(xdut.xbias.sb_f)=0.29
-.nodeset v(xdut.xbias.pg_u)={vsup-0.56} v(xdut.xbias.top_u)=0.51 v(xdut.xbias.foot_u)=0.27
-+ v(xdut.xbias.d2_u)=0.24 v(xdut.xbias.vbc_u)=0.54 v(xdut.xbias.sb_u)=0.24
-.nodeset v(xdut.out1p)={0.64*vsup} v(xdut.out1n)={0.64*vsup} v(xdut.out2p)={0.64*vsup}
-+ v(xdut.out2n)={0.64*vsup} v(xdut.xbq.n3p)={0.64*vsup} v(xdut.xbq.n3n)={0.64*vsup}
-+ v(xdut.n4p)={0.64*vsup} v(xdut.n4n)={0.64*vsup} v(xdut.cm1)={vsup-0.69}
-+ v(xdut.cm2)={vsup-0.69} v(xdut.cm3)={vsup-0.69} v(xdut.cm4)={vsup-0.69}
+* running state of the bias and the core
+.include state.inc
+xstate xdut.xbias.kick xdut.xbias.run xdut.xbias.sense xdut.xbias.pg_f xdut.xbias.foot_f
++ xdut.xbias.sel_f xdut.xbias.d2_f xdut.xbias.vbc_f xdut.xbias.sb_f xdut.xbias.pg_u
++ xdut.xbias.top_u xdut.xbias.foot_u xdut.xbias.d2_u xdut.xbias.vbc_u xdut.xbias.sb_u
++ xdut.out1p xdut.out1n xdut.out2p xdut.out2n xdut.xbq.n3p xdut.xbq.n3n xdut.n4p xdut.n4n
++ xdut.cm1 xdut.cm2 xdut.cm3 xdut.cm4 state
