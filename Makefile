@@ -44,7 +44,7 @@ threshold-mc: setup
 	$(SIGNOFF) sim benches/threshold_mc.toml threshold --out build/threshold-mc
 
 # Run the block testbenches once at the crossings of the supply, temperature and passive ranges
-CROSSINGS := gmcell postamp detector comparator bias_trim trim cmfb threshold
+CROSSINGS := gmcell postamp detector comparator bias_trim trim steps cmfb threshold
 crossings: setup
 	$(SIGNOFF) sim benches/crossings.toml $(CROSSINGS) --out build/crossings/blocks
 	$(SIGNOFF) sim benches/crossings.toml wake_2m5 --corner ff_hot_low --out build/crossings/wake_2m5

@@ -166,9 +166,9 @@ proc bench::node4_cap_ff {log} {
 
 # Put the run deck together
 #
-# Relative includes are resolved against the deck's folder, the line `* @trim RESPONSE`
-# becomes the full trim search for the corner and `* @trim-bisect RESPONSE` the search by
-# bisection, and @TEMP and @VDD become the corner's values.
+# Relative includes are resolved against the deck's folder, the line `* @trim-bisect RESPONSE`
+# becomes the trim search for the corner and `* @trim-steps RESPONSE` the sweep of every code,
+# and @TEMP and @VDD become the corner's values.
 proc bench::compose {deck header netlist corner vdd temp} {
     set folder [file dirname [file normalize $deck]]
     set handle [open $deck]
@@ -182,12 +182,14 @@ proc bench::compose {deck header netlist corner vdd temp} {
     foreach line $body {
         if {[regexp -nocase {^\.include\s+(\S+)} $line -> path] && [file pathtype $path] eq "relative"} {
             set line ".include [file normalize [file join $folder $path]]"
-        } elseif {[regexp {^\*\s*@trim\s+(.+)$} $line -> response]} {
-            set line [trim::search $response $vdd $temp]
-            set searched full
         } elseif {[regexp {^\*\s*@trim-bisect\s+(.+)$} $line -> response]} {
-            set line [trim::bisect $response $vdd $temp]
-            set searched bisect
+            set line [trim::search $response $vdd $temp]
+            set searched search
+        } elseif {[regexp {^\*\s*@trim-steps\s+(.+)$} $line -> response]} {
+            set line [trim::steps $response]
+            set searched steps
+        } elseif {[regexp {^\*\s*@trim} $line]} {
+            error "bench: unknown trim line '$line'"
         } elseif {[regexp {^\*\s*@loopgain\s+(.+)$} $line -> arguments]} {
             if {[llength $arguments] != 5} {
                 error "bench: @loopgain takes LABEL X Y SOURCE BREAK, not '$arguments'"
@@ -261,17 +263,16 @@ proc bench::run {deck} {
     if {[regexp -line {^\*\s*node4:} $source]} {
         dict set values c4_ff [format %.2f [node4_cap_ff $log]]
     }
-    if {$searched eq "full"} {
+    if {$searched eq "search"} {
         set result [trim::check $log]
-        puts stderr "bench $name: trim code [dict get $result pick]"
+        puts stderr "bench $name: trim code [dict get $result pick], from the phase of\
+            [expr {[llength [dict get $result signs]] / 2}] codes and the sweeps of\
+            [dict get $result low] and [dict get $result high]"
         dict set values trim_code [dict get $result pick]
-        dict set values trim_step_pct [format %.3f [trim::worst_step [dict get $result f0]]]
-        dict set values trim_least_step_pct [format %.3f [trim::least_step [dict get $result f0]]]
-    } elseif {$searched eq "bisect"} {
-        set result [trim::check $log 0]
-        puts stderr "bench $name: trim code [dict get $result pick], by bisection over\
-            [dict size [dict get $result f0]] codes"
-        dict set values trim_code [dict get $result pick]
+    } elseif {$searched eq "steps"} {
+        set f0 [trim::parse_steps $log]
+        dict set values trim_step_pct [format %.3f [trim::worst_step $f0]]
+        dict set values trim_least_step_pct [format %.3f [trim::least_step $f0]]
     }
     dict for {figure value} $values {
         puts "$figure = $value"

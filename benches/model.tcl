@@ -664,7 +664,7 @@ proc model::blocks {dir corner vdd temp} {
     set chainrun [start [file join $dir chain] [compose model_chain.sp $corner $vdd $temp]]
     set biquadlog [finish $biquadrun [file join $dir biquad] "transistor biquad"]
     set chainlog [finish $chainrun [file join $dir chain] "threshold chain"]
-    set code [dict get [trim::check $biquadlog 0] pick]
+    set code [dict get [trim::check $biquadlog] pick]
     set transistors [response $biquadlog]
     puts stderr "model: trim code $code"
 

@@ -10,7 +10,7 @@ rsn sn in3n 1k
 
 .control
 set num_threads=1
-* @trim (v(out1p)-v(out1n))/(v(in3p)-v(in3n))
+* @trim-bisect (v(out1p)-v(out1n))/(v(in3p)-v(in3n))
 
 * trimmed response
 ac dec 400 3meg 30meg

@@ -5,19 +5,11 @@ namespace eval trim {
     variable target 10e6
     variable trim_vdd 1.2
     variable trim_temp 27
+    # The phase test at the target and the swept f0 disagree by the sweep's interpolation at most.
+    variable slack 0.002
 }
 
-# Write the ngspice control lines of the search
-#
-# The search runs inside the measurement's own ngspice session, so a mismatch sample keeps its
-# draw. Each code's sweep starts on a new, empty plot, because an AC run whose
-# operating point fails leaves the last code's plot current, and its f0 would be read again. It steps every code at 1.2 V and 27 C, as a die is trimmed once at test, picks the code
-# nearest the target, and leaves the circuit at the corner's supply and temperature with it.
-proc trim::search {response vdd temp} {
-    variable codes
-    variable target
-    variable trim_vdd
-    variable trim_temp
+proc trim::arguments {response vdd temp} {
     foreach {name value} [list vdd $vdd temp $temp] {
         if {![string is double -strict $value]} {
             error "trim: $name is not a number: '$value'"
@@ -26,79 +18,67 @@ proc trim::search {response vdd temp} {
     if {[string trim $response] eq ""} {
         error "trim: no response expression"
     }
-    set lines {}
-    lappend lines "set trimbest = -1" "set trimerr = 1e30"
-    lappend lines "foreach code $codes"
-    lappend lines "  alterparam trim=\$code" "  alterparam vsup=$trim_vdd" "  reset"
-    lappend lines "  option temp=$trim_temp"
-    lappend lines "  setplot new"
-    lappend lines "  ac dec 50 4meg 25meg"
-    lappend lines "  let trimh = $response"
-    lappend lines "  let trimim = imag(trimh)" "  let trimf0 = 0"
-    lappend lines "  meas ac trimf0 when trimim=0 from=4meg to=25meg"
-    lappend lines "  echo \"trim_search code=\$code f0=\$&trimf0\""
-    lappend lines "  let trimdev = abs(trimf0 - $target)"
-    lappend lines "  if trimdev < \$trimerr"
-    lappend lines "    set trimerr = \"\$&trimdev\"" "    set trimbest = \$code" \
-        "    set trimf0best = \"\$&trimf0\""
-    lappend lines "  end"
-    lappend lines "end"
-    lappend lines "echo \"trim_pick code=\$trimbest\""
-    lappend lines "alterparam trim=\$trimbest" "alterparam vsup=$vdd" "reset"
-    lappend lines "option temp=$temp"
-    return [join $lines \n]
 }
 
-# Write the ngspice control lines of a search by bisection
-#
-# f0 rises with the code, which the trim bench checks at every corner (trim_rising), so the
-# code nearest the target lies at one end of the bracket that bisection leaves: f0 of the lower
-# end under the target, f0 of the upper end at or over it. Four to six runs in place of sixteen.
-# Each code it runs prints a trim_search line, as the full search does, and the pick is the
-# nearer end of the bracket, a tie to the lower code.
-proc trim::bisect {response vdd temp} {
-    variable codes
-    variable target
+# Control lines that put one code, held in trimcode, on the circuit at the trim point
+proc trim::set_code {} {
     variable trim_vdd
     variable trim_temp
-    foreach {name value} [list vdd $vdd temp $temp] {
-        if {![string is double -strict $value]} {
-            error "trim: $name is not a number: '$value'"
-        }
-    }
-    if {[string trim $response] eq ""} {
-        error "trim: no response expression"
-    }
-    set first [lindex $codes 0]
-    set last [lindex $codes end]
-    # One run of a code held in the variable trimcode, f0 left in trimf0
-    set run [list "  alterparam trim=\$trimcode" "  alterparam vsup=$trim_vdd" "  reset" \
-        "  option temp=$trim_temp" \
+    return [list "  alterparam trim=\$trimcode" "  alterparam vsup=$trim_vdd" "  reset" \
+        "  option temp=$trim_temp"]
+}
+
+# Control lines that sweep the code in trimcode and leave its f0 in trimf0
+#
+# Every sweep starts on a new, empty plot: an AC run whose operating point fails leaves the
+# last plot current, and its f0 would be read again. A code with no f0 ends the session.
+proc trim::sweep {response} {
+    return [list {*}[set_code] \
         "  setplot new" \
         "  ac dec 50 4meg 25meg" \
         "  let trimh = $response" \
         "  let trimim = imag(trimh)" "  let trimf0 = 0" \
         "  meas ac trimf0 when trimim=0 from=4meg to=25meg" \
-        "  echo \"trim_search code=\$trimcode f0=\$&trimf0\""]
-    set lines {}
-    lappend lines "set trimlo = $first" "set trimhi = $last" "set trimf0lo = 0" "set trimf0hi = 0"
+        "  echo \"trim_search code=\$trimcode f0=\$&trimf0\"" \
+        "  if trimf0 = 0" "    quit 1" "  end"]
+}
+
+# Write the ngspice control lines of the trim search
+#
+# The search runs inside the measurement's own session at 1.2 V and 27 C, as a die is trimmed
+# once at test, and then puts the corner's supply and temperature back with the code it picked.
+# f0 rises with the code, so a bisection on the phase at the target finds the bracket: from
+# node 3 to node 1 the band-pass inverts at f0, so imag(h) at the target is negative while f0
+# lies above it and positive while f0 lies below. Only the two ends of the bracket get a sweep,
+# and the nearer f0 wins, a tie to the lower code. A target beyond the range leaves the
+# bracket at that end, where the nearer code is the end code.
+proc trim::search {response vdd temp} {
+    variable codes
+    variable target
+    arguments $response $vdd $temp
+    set lines [list "set trimlo = [lindex $codes 0]" "set trimhi = [lindex $codes end]"]
+
+    # bisect on the sign of the phase
     lappend lines "while \$trimhi - \$trimlo > 1"
     lappend lines "  let trimmid = floor((\$trimlo + \$trimhi)/2)" "  set trimcode = \"\$&trimmid\""
-    lappend lines {*}$run
-    lappend lines "  if trimf0 < $target"
-    lappend lines "    set trimlo = \$trimcode" "    set trimf0lo = \"\$&trimf0\""
-    lappend lines "  else"
-    lappend lines "    set trimhi = \$trimcode" "    set trimf0hi = \"\$&trimf0\""
-    lappend lines "  end"
+    lappend lines {*}[set_code]
+    lappend lines "  setplot new" "  let trimim = 0" \
+        "  ac lin 1 $target $target" \
+        "  let trimh = $response" "  let trimim = imag(trimh)" \
+        "  echo \"trim_sign code=\$trimcode im=\$&trimim\""
+    lappend lines "  if trimim = 0" "    quit 1" "  end"
+    lappend lines "  if trimim < 0" "    set trimhi = \$trimcode" "  else" \
+        "    set trimlo = \$trimcode" "  end"
     lappend lines "end"
-    # The ends of the range have not run if the target lies beyond them
+
+    # sweep the ends of the bracket
     foreach end {lo hi} {
-        lappend lines "if \$trimf0$end = 0"
-        lappend lines "  set trimcode = \$trim$end"
-        lappend lines {*}$run
-        lappend lines "  set trimf0$end = \"\$&trimf0\""
-        lappend lines "end"
+        lappend lines "set trimcode = \$trim$end"
+        lappend lines {*}[sweep $response]
+        lappend lines "set trimf0$end = \"\$&trimf0\""
     }
+
+    # pick the nearer end
     lappend lines "let trimdevlo = abs(\$trimf0lo - $target)" "let trimdevhi = abs(\$trimf0hi - $target)"
     lappend lines "if trimdevhi < trimdevlo"
     lappend lines "  set trimbest = \$trimhi" "  set trimf0best = \$trimf0hi"
@@ -111,49 +91,155 @@ proc trim::bisect {response vdd temp} {
     return [join $lines \n]
 }
 
-# Read the search results from an ngspice log
-#
-# A full search must hold every code; a search by bisection (full 0) at least two.
-proc trim::parse {log {full 1}} {
+# Write the ngspice control lines that sweep every code at the trim point
+proc trim::steps {response} {
     variable codes
+    arguments $response 0 0
+    set lines [list "foreach trimcode $codes"]
+    lappend lines {*}[sweep $response]
+    lappend lines "end"
+    return [join $lines \n]
+}
+
+proc trim::f0_value {code f0} {
+    if {![string is double -strict $f0] || [regexp -nocase {nan|inf} $f0] || $f0 <= 0} {
+        error "trim: code $code has no f0 ('$f0')"
+    }
+    return $f0
+}
+
+# Read the f0 of every code a log swept
+proc trim::swept {log} {
     set found [dict create]
+    foreach line [split $log \n] {
+        if {![regexp {^trim_search\s} $line]} {
+            continue
+        }
+        if {![regexp {^trim_search code=(\d+) f0=(\S*)\s*$} $line -> code f0]} {
+            error "trim: unreadable search line '$line'"
+        }
+        if {[dict exists $found $code]} {
+            error "trim: code $code swept twice"
+        }
+        dict set found $code [f0_value $code $f0]
+    }
+    return $found
+}
+
+# Read the f0 of all sixteen codes from a steps log
+proc trim::parse_steps {log} {
+    variable codes
+    set found [swept $log]
+    foreach code $codes {
+        if {![dict exists $found $code]} {
+            error "trim: code $code missing from the steps"
+        }
+    }
+    if {[dict size $found] != [llength $codes]} {
+        error "trim: the steps hold codes outside the range: [dict keys $found]"
+    }
+    return $found
+}
+
+# Read a search log: the phase signs in their order, the swept codes and the pick
+proc trim::parse {log} {
+    set signs {}
     set pick {}
     foreach line [split $log \n] {
-        if {[regexp {^trim_search\s} $line]} {
-            if {![regexp {^trim_search code=(\d+) f0=(\S+)\s*$} $line -> code f0]} {
-                error "trim: unreadable search line '$line'"
+        if {[regexp {^trim_sign\s} $line]} {
+            if {![regexp {^trim_sign code=(\d+) im=(\S*)\s*$} $line -> code im] ||
+                ![string is double -strict $im] || [regexp -nocase {nan|inf} $im]} {
+                error "trim: unreadable phase line '$line'"
             }
-            if {![string is double -strict $f0] || $f0 <= 0} {
-                error "trim: code $code has no f0 ('$f0')"
+            if {$im == 0} {
+                error "trim: code $code has no phase at the target (its analysis did not run)"
             }
-            if {[dict exists $found $code]} {
-                error "trim: code $code searched twice"
-            }
-            dict set found $code $f0
+            lappend signs $code $im
         } elseif {[regexp {^trim_pick\s} $line]} {
+            if {$pick ne ""} {
+                error "trim: the search picked twice"
+            }
             if {![regexp {^trim_pick code=(\d+)\s*$} $line -> pick]} {
                 error "trim: unreadable pick line '$line'"
             }
         }
     }
-    if {$full} {
-        foreach code $codes {
-            if {![dict exists $found $code]} {
-                error "trim: code $code missing from the search"
-            }
-        }
-    } elseif {[dict size $found] < 2} {
-        error "trim: the bisection ran [dict size $found] codes, fewer than two"
-    }
+    set f0 [swept $log]
     if {$pick eq ""} {
         error "trim: the search picked no code"
     }
-    return [dict create f0 $found pick $pick]
+    return [dict create signs $signs f0 $f0 pick $pick]
+}
+
+# Check a search log against this procedure and return its result
+#
+# The bisection is replayed from the phase signs, the two swept codes must be the bracket's
+# ends, each f0 must lie on the side of the target that its phase gave, and the pick must be
+# the nearer end.
+proc trim::check {log} {
+    variable codes
+    variable target
+    variable slack
+    set result [parse $log]
+    set signs [dict get $result signs]
+    set f0 [dict get $result f0]
+
+    # replay the bisection
+    set low [lindex $codes 0]
+    set high [lindex $codes end]
+    set tested [dict create]
+    set index 0
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {$index >= [llength $signs]} {
+            error "trim: the search stopped before code $middle"
+        }
+        set code [lindex $signs $index]
+        set im [lindex $signs [expr {$index + 1}]]
+        incr index 2
+        if {$code != $middle} {
+            error "trim: the search tested code $code where the bisection tests $middle"
+        }
+        if {$im < 0} {
+            set high $middle
+            dict set tested $middle above
+        } else {
+            set low $middle
+            dict set tested $middle below
+        }
+    }
+    if {$index < [llength $signs]} {
+        error "trim: the search tested codes past the bracket: [lrange $signs $index end]"
+    }
+
+    # sweeps at the bracket's ends
+    if {[lsort -integer [dict keys $f0]] ne [list $low $high]} {
+        error "trim: the search swept codes [lsort -integer [dict keys $f0]], the bracket is $low and $high"
+    }
+    dict for {code side} $tested {
+        if {![dict exists $f0 $code]} {
+            continue
+        }
+        set value [dict get $f0 $code]
+        if {($side eq "above" && $value < $target * (1 - $slack)) ||
+            ($side eq "below" && $value > $target * (1 + $slack))} {
+            error "trim: code $code has its f0 at $value, but its phase put f0 $side the target"
+        }
+    }
+
+    # pick
+    set expected [pick $f0]
+    if {$expected != [dict get $result pick]} {
+        error "trim: ngspice picked code [dict get $result pick], the procedure picks $expected"
+    }
+    dict set result low $low
+    dict set result high $high
+    return $result
 }
 
 # Pick the code whose f0 lies nearest the target
 #
-# A tie goes to the lower code, which is the order the search steps in.
+# A tie goes to the lower code.
 proc trim::pick {f0_by_code {goal ""}} {
     variable target
     if {$goal eq ""} {
@@ -176,16 +262,6 @@ proc trim::pick {f0_by_code {goal ""}} {
         }
     }
     return $best
-}
-
-# Check the session's own pick against this procedure's
-proc trim::check {log {full 1}} {
-    set result [parse $log $full]
-    set expected [pick [dict get $result f0]]
-    if {$expected != [dict get $result pick]} {
-        error "trim: ngspice picked code [dict get $result pick], the procedure picks $expected"
-    }
-    return $result
 }
 
 # Smallest signed f0 step from one code to the next, in percent

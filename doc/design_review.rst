@@ -45,7 +45,7 @@ Review of the plan
      - serious
      - Sixteen rppd taps in a constant ratio. The code is found once at 1.2 V and 27 C on the
        corner's process and kept at the corner.
-     - ``trim.trim_step_pct`` and the rows f0 and f0_untrimmed at every corner
+     - ``steps.trim_step_pct`` and the rows f0 and f0_untrimmed at every corner
    * - Edge-clocked flag
      - A flip-flop misses a tone that is present when the clear ends, and can power up set.
      - serious
@@ -86,11 +86,11 @@ Review of the plan
    * - CI time
      - About 37 whole-circuit transients and a trim search in each testbench that needs the code.
      - minor
-     - Each testbench saves only the nets it measures and searches with one AC analysis a code.
-       The trim testbench steps all 16 codes; the others bisect on the rising code (four to six
-       AC analyses).
-     - ``.ci/run`` prints each testbench's wall time; ``tests/benches.test`` runs the bisection
-       in ngspice on a resonator of known f0 and checks that it picks what the full search picks
+     - Each testbench saves only the nets it measures. The trim search bisects on the phase at
+       10 MHz (one AC point a code) and sweeps only the two codes of the final bracket. The steps
+       testbench alone sweeps all 16 codes, at the four corners only.
+     - ``.ci/run`` prints each testbench's wall time; ``tests/benches.test`` runs the search
+       in ngspice on a resonator of known f0 and checks that it picks what the full sweep picks
 
 Second review
 -------------
@@ -169,7 +169,7 @@ Review of the revised plan
      - serious
      - Not fixed. The trimmed f0 follows the supply by about 6 % at tt through the bias core (see
        ``doc/failures``).
-     - the row f0, ``trim.drift_pct``, ``trim.trim_step_pct`` and ``trim.trim_least_step_pct`` as
+     - the row f0, ``trim.drift_pct``, ``steps.trim_step_pct`` and ``steps.trim_least_step_pct`` as
        the project's own rows
    * - node4_resonance without the trim code
      - At mid-code on ss the resonance falls to 87 MHz.
@@ -197,7 +197,7 @@ Review of the revised plan
      - minor
      - The least step between codes is a row of its own, and the planted circuit fault swaps the
        select lines of taps 6 and 7.
-     - ``trim.trim_least_step_pct`` and the fault ``trim_select_swapped``
+     - ``steps.trim_least_step_pct`` and the fault ``trim_select_swapped``
    * - Matching g6 with g7
      - V1/Vin3 holds g8/g7, not g6.
      - minor

@@ -43,31 +43,80 @@ test pick-garbled {a non-numeric f0 fails} -body {
     trim::pick {3 9.9e6 4 abc}
 } -returnCodes error -match glob -result {*no f0*}
 
-# reading a search log
-test parse-log {sixteen codes and the pick} -body {
-    set result [trim::check [read_case trim_search.log]]
-    list [dict get $result pick] [dict size [dict get $result f0]]
-} -result {7 16}
+# reading a steps log
+test steps-log {sixteen codes read back, a falling table shows as a negative least step} -body {
+    set f0 [trim::parse_steps [read_case trim_search.log]]
+    list [dict size $f0] [format %.2f [trim::least_step $f0]]
+} -result {16 -3.24}
 
-test parse-missing-code {a code missing from the log fails} -body {
-    trim::parse [read_case trim_search_missing.log]
+test steps-missing-code {a code missing from the steps fails} -body {
+    trim::parse_steps [read_case trim_search_missing.log]
 } -returnCodes error -match glob -result {*code 11 missing*}
 
-test parse-garbled-f0 {an empty f0 fails} -body {
-    trim::parse [read_case trim_search_garbled.log]
-} -returnCodes error -match glob -result {*unreadable search line*}
+test steps-garbled-f0 {an empty f0 fails} -body {
+    trim::parse_steps [read_case trim_search_garbled.log]
+} -returnCodes error -match glob -result {*code 5 has no f0*}
 
-test parse-no-pick {a log without a pick fails} -body {
-    trim::parse [string map {trim_pick other} [read_case trim_search.log]]
-} -returnCodes error -match glob -result {*picked no code*}
+test steps-zero-f0 {a zero f0, a sweep that did not run, fails} -body {
+    trim::parse_steps [string map {f0=1.08557e+07 f0=0} [read_case trim_search.log]]
+} -returnCodes error -match glob -result {*code 5 has no f0*}
+
+test steps-twice {a code swept twice fails} -body {
+    set text [read_case trim_search.log]
+    trim::parse_steps "$text\ntrim_search code=3 f0=1.1e7\n"
+} -returnCodes error -match glob -result {*code 3 swept twice*}
+
+test steps-empty {an empty log fails} -body {
+    trim::parse_steps ""
+} -returnCodes error -match glob -result {*code 0 missing*}
+
+# reading a search log
+test check-log {phase at four codes, sweeps of the bracket 5 and 6, code 6 picked} -body {
+    set result [trim::check [read_case trim_bisect.log]]
+    list [dict get $result pick] [dict get $result low] [dict get $result high] \
+        [llength [dict get $result signs]]
+} -result {6 5 6 8}
+
+test check-garbled-phase {a phase line with no value fails} -body {
+    trim::check [read_case trim_bisect_garbled.log]
+} -returnCodes error -match glob -result {*unreadable phase line*}
+
+test check-missing-sweep {a bracket end without its sweep fails} -body {
+    trim::check [read_case trim_bisect_missing.log]
+} -returnCodes error -match glob -result {*swept codes 5, the bracket is 5 and 6*}
+
+test check-stopped {a bisection that stops short fails} -body {
+    trim::check [read_case trim_bisect_stopped.log]
+} -returnCodes error -match glob -result {*stopped before code 6*}
 
 test check-wrong-pick {a pick that disagrees with the procedure fails} -body {
-    trim::check [read_case trim_search_wrong_pick.log]
-} -returnCodes error -match glob -result {*ngspice picked code 9*}
+    trim::check [read_case trim_bisect_wrong_pick.log]
+} -returnCodes error -match glob -result {*ngspice picked code 5, the procedure picks 6*}
 
-test parse-empty {an empty log fails} -body {
-    trim::parse ""
-} -returnCodes error -match glob -result {*missing from the search*}
+test check-swapped-sign {phases of the wrong sign contradict the swept f0} -body {
+    trim::check [read_case trim_bisect_swapped.log]
+} -returnCodes error -match glob -result {*code 14 has its f0 at 1.38379E+07, but its phase put f0 below*}
+
+test check-wrong-path {a phase tested at a code off the bisection's path fails} -body {
+    trim::check [string map {code=3 code=4} [read_case trim_bisect.log]]
+} -returnCodes error -match glob -result {*tested code 4 where the bisection tests 3*}
+
+test check-extra-phase {a phase past the bracket fails} -body {
+    set text [read_case trim_bisect.log]
+    trim::check "$text\ntrim_sign code=5 im=10\n"
+} -returnCodes error -match glob -result {*past the bracket*}
+
+test check-no-pick {a log without a pick fails} -body {
+    trim::check [string map {trim_pick other} [read_case trim_bisect.log]]
+} -returnCodes error -match glob -result {*picked no code*}
+
+test check-empty {an empty log fails} -body {
+    trim::check ""
+} -returnCodes error -match glob -result {*picked no code*}
+
+test check-zero-phase {a zero phase, an analysis that did not run, fails naming the code} -body {
+    trim::check [string map {im=496.251 im=0} [read_case trim_bisect.log]]
+} -returnCodes error -match glob -result {*code 5 has no phase*}
 
 # worst step
 test step-known {a 5 % step between two 2 % steps} -body {
@@ -129,84 +178,115 @@ test node4-inductive {a negative capacitance fails} -body {
 } -returnCodes error -match glob -result {*not positive*}
 
 # search lines
-test search-lines {the search steps sixteen codes at 1.2 V and 27 C} -body {
+test search-lines {the search runs at 1.2 V and 27 C, one AC point at 10 MHz, and leaves the corner's supply} -body {
     set text [trim::search {v(a)/v(b)} 1.08 -40]
-    list [regexp {foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} $text] \
-        [regexp {alterparam vsup=1.2} $text] [regexp {option temp=27\n} $text] \
+    list [regexp {while \$trimhi - \$trimlo > 1} $text] [regexp {alterparam vsup=1.2\n} $text] \
+        [regexp {option temp=27\n} $text] [regexp {ac lin 1 10e6 10e6} $text] \
+        [regexp {if trimim < 0\n    set trimhi} $text] \
         [regexp {alterparam vsup=1.08\nreset\noption temp=-40$} $text] \
-        [regexp {set trimf0best = "\$&trimf0"} $text]
-} -result {1 1 1 1 1}
+        [regexp {set trimf0best = \$trimf0hi} $text]
+} -result {1 1 1 1 1 1 1}
 
 test search-garbled-vdd {a supply that is no number fails} -body {
     trim::search {v(a)} 1.2V 27
 } -returnCodes error -match glob -result {*vdd is not a number*}
 
+test search-garbled-temp {a temperature that is no number fails} -body {
+    trim::search {v(a)} 1.2 cold
+} -returnCodes error -match glob -result {*temp is not a number*}
+
 test search-no-response {an empty response fails} -body {
     trim::search {} 1.2 27
 } -returnCodes error -match glob -result {*no response*}
 
-# search by bisection, run in ngspice on a resonator whose f0 is f0base*1.04^code
-proc bisect_run {f0base {mode bisect} {failcode -1}} {
-    set dir [file join $::here .. build tests bisect_${mode}_${f0base}_$failcode]
+test steps-lines {the steps sweep all sixteen codes at 1.2 V and 27 C} -body {
+    set text [trim::steps {v(a)/v(b)}]
+    list [regexp {foreach trimcode 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15\n} $text] \
+        [regexp {alterparam vsup=1.2\n} $text] [regexp {option temp=27\n} $text] \
+        [regexp {trim_pick} $text]
+} -result {1 1 1 0}
+
+test steps-no-response {an empty response fails} -body {
+    trim::steps { }
+} -returnCodes error -match glob -result {*no response*}
+
+test compose-unknown-marker {a trim line the runner does not know fails} -body {
+    set deck [makeFile "* title\n* figures: x\n.control\n* @trim v(a)\n.endc\n" old_marker.sp]
+    bench::compose $deck header.spice cells.spice tt 1.2 27
+} -returnCodes error -match glob -result {*unknown trim line*}
+
+# search run in ngspice on a resonator whose f0 is f0base*1.04^code, inverting at f0
+proc trim_run {f0base {mode search} {failcode -1} {response v(a)}} {
+    set dir [file join $::here .. build tests trim_${mode}_${f0base}_${failcode}_[string length $response]]
     file delete -force $dir
     file mkdir $dir
     set deck [string map [list f0base=8e6 f0base=$f0base failcode=-1 failcode=$failcode] \
         [read_case trim_rlc.sp]]
-    if {$mode eq "bisect"} {
-        set search [trim::bisect {v(a)} 1.2 27]
+    if {$mode eq "search"} {
+        set control [trim::search $response 1.2 27]
     } else {
-        set search [trim::search {v(a)} 1.2 27]
+        set control [trim::steps $response]
     }
-    set log [bench::simulate $dir trim_rlc tt "$deck\n$search\n.endc\n.end\n"]
-    return [trim::check $log [expr {$mode ne "bisect"}]]
-}
-
-test bisect-middle {bisection picks the nearest code, 6 (10.12 MHz against 9.73), in six runs or fewer} -body {
-    set result [bisect_run 8e6]
-    list [dict get $result pick] [expr {[dict size [dict get $result f0]] <= 6}]
-} -result {6 1}
-
-test bisect-agrees {bisection and the full search pick the same code} -body {
-    list [dict get [bisect_run 7.3e6] pick] [dict get [bisect_run 7.3e6 full] pick]
-} -result {8 8}
-
-test bisect-low-end {a target under every code's f0 gives code 0} -body {
-    dict get [bisect_run 11e6] pick
-} -result 0
-
-test bisect-high-end {a target over every code's f0 gives code 15} -body {
-    dict get [bisect_run 5e6] pick
-} -result 15
-
-test search-failed-point {a code whose operating point fails stops the full search, naming it} -body {
-    bisect_run 8e6 full 9
-} -returnCodes error -match glob -result {*code 9 has no f0*}
-
-test bisect-failed-point {a failed operating point on the bisection's path stops it} -body {
-    set failed [catch {bisect_run 8e6 bisect 5}]
-    set handle [open [file join $::here .. build tests bisect_bisect_8e6_5 run.log]]
+    set failed [catch {bench::simulate $dir trim_rlc tt "$deck\n$control\n.endc\n.end\n"}]
+    set handle [open [file join $dir run.log]]
     set log [read $handle]
     close $handle
-    list $failed [catch {trim::check $log 0} message] $message
-} -match glob -result {1 1 *code 5 has no f0*}
+    return [list $failed $log]
+}
+
+test search-above {f0 of the pick above the target: code 6 (10.12 MHz against 9.73), four phases} -body {
+    lassign [trim_run 8e6] failed log
+    set result [trim::check $log]
+    list $failed [dict get $result pick] [dict get $result low] [expr {[llength [dict get $result signs]] / 2}]
+} -result {0 6 5 4}
+
+test search-below {f0 of the pick below the target: code 8 (9.99 MHz against 10.39)} -body {
+    lassign [trim_run 7.3e6] failed log
+    list $failed [dict get [trim::check $log] pick]
+} -result {0 8}
+
+test search-agrees {the search picks what the sixteen sweeps pick} -body {
+    lassign [trim_run 7.3e6 steps] failed log
+    list $failed [trim::pick [trim::parse_steps $log]]
+} -result {0 8}
+
+test search-low-end {a target under every code's f0 gives code 0} -body {
+    lassign [trim_run 11e6] failed log
+    set result [trim::check $log]
+    list $failed [dict get $result pick] [dict get $result low] [dict get $result high]
+} -result {0 0 0 1}
+
+test search-high-end {a target over every code's f0 gives code 15} -body {
+    lassign [trim_run 5e6] failed log
+    set result [trim::check $log]
+    list $failed [dict get $result pick] [dict get $result low] [dict get $result high]
+} -result {0 15 14 15}
+
+test search-swapped-sign {a response of the other sign walks to the wrong end, and the check fails} -body {
+    lassign [trim_run 8e6 search -1 -v(a)] failed log
+    set pick [dict get [trim::parse $log] pick]
+    list $failed $pick [catch {trim::check $log} message] $message
+} -match glob -result {0 14 1 {*code 14 has its f0 at*phase put f0 below*}}
+
+test search-failed-point {a failed operating point on the bisection's path stops ngspice, naming the code} -body {
+    lassign [trim_run 8e6 search 5] failed log
+    list $failed [regexp {trim_pick} $log] [catch {trim::check $log} message] $message
+} -match glob -result {1 0 1 {*code 5 has no phase*}}
+
+test search-failed-end {a failed operating point at an untested end of the bracket stops ngspice} -body {
+    lassign [trim_run 11e6 search 0] failed log
+    list $failed [regexp {trim_pick} $log] [catch {trim::check $log} message] $message
+} -match glob -result {1 0 1 {*code 0 has no f0*}}
+
+test steps-failed-point {a failed operating point stops the steps, naming the code} -body {
+    lassign [trim_run 8e6 steps 9] failed log
+    list $failed [catch {trim::parse_steps $log} message] $message
+} -match glob -result {1 1 {*code 9 has no f0*}}
 
 test search-failed-elsewhere {the same circuit with no failing code still picks 6} -body {
-    dict get [bisect_run 8e6 full -1] pick
-} -result 6
-
-test bisect-one-code {a bisection log with one code fails} -body {
-    trim::parse "trim_search code=7 f0=9.9e6\ntrim_pick code=7\n" 0
-} -returnCodes error -match glob -result {*fewer than two*}
-
-test bisect-lines {the bisection runs at 1.2 V and 27 C and leaves the corner's supply} -body {
-    set text [trim::bisect {v(a)/v(b)} 1.08 -40]
-    list [regexp {while \$trimhi - \$trimlo > 1} $text] [regexp {alterparam vsup=1.2} $text] \
-        [regexp {alterparam vsup=1.08\nreset\noption temp=-40$} $text]
-} -result {1 1 1}
-
-test bisect-garbled-temp {a temperature that is no number fails} -body {
-    trim::bisect {v(a)} 1.2 cold
-} -returnCodes error -match glob -result {*temp is not a number*}
+    lassign [trim_run 8e6 search -1] failed log
+    list $failed [dict get [trim::check $log] pick]
+} -result {0 6}
 
 # figures printed by a run
 test figures-read {two figures read back} -body {

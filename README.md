@@ -114,11 +114,12 @@ rises, because the latch is transparent while the comparator is high. After the 
 ends, hold clr_n low for at least 2 us, so the detector falls below the comparator's lower trip
 before the latch is released. The whole-circuit testbenches use exactly these times.
 
-The trim code is found once, at 1.2 V and 27 C. The procedure measures the band-pass centre at
-node 1 against in3 and keeps the code nearest 10 MHz. Because f0 rises with the code, it may bisect
-(four to six codes); the trim testbench steps all 16 codes, so that it also prints the steps. The
-testbenches run the same procedure (`benches/trim.tcl`) in the ngspice session that then measures
-the corner, so a mismatch sample keeps its draw.
+The trim code is found once, at 1.2 V and 27 C. The procedure keeps the code whose band-pass
+centre at node 1 against in3 lies nearest 10 MHz. Because f0 rises with the code, it bisects on the
+sign of the response's phase at 10 MHz (three or four codes, one AC point each) and sweeps only the
+two codes that bracket 10 MHz. The testbenches run the same procedure (`benches/trim.tcl`) in the
+ngspice session that then measures the corner, so a mismatch sample keeps its draw. The steps
+testbench sweeps all 16 codes and prints the largest and the least step.
 
 ## Tools
 
