@@ -90,8 +90,11 @@ proc trim::search {response vdd temp} {
     lappend lines "  set trimbest = \$trimlo" "  set trimf0best = \$trimf0lo"
     lappend lines "end"
     lappend lines "echo \"trim_pick code=\$trimbest\""
+
+    # apply the pick at the corner
+    # The plot left current is empty, so a corner analysis that fails has no sweep to measure.
     lappend lines "alterparam trim=\$trimbest" "alterparam vsup=$vdd" "reset"
-    lappend lines "option temp=$temp"
+    lappend lines "option temp=$temp" "setplot new"
     return [join $lines \n]
 }
 

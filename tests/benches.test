@@ -183,7 +183,7 @@ test search-lines {the search runs at 1.2 V and 27 C, one AC point at 10 MHz, an
     list [regexp {while \$trimhi - \$trimlo > 1} $text] [regexp {alterparam vsup=1.2\n} $text] \
         [regexp {option temp=27\n} $text] [regexp {ac lin 1 10e6 10e6} $text] \
         [regexp {if trimim < 0\n    set trimhi} $text] \
-        [regexp {alterparam vsup=1.08\nreset\noption temp=-40$} $text] \
+        [regexp {alterparam vsup=1.08\nreset\noption temp=-40\nsetplot new$} $text] \
         [regexp {set trimf0best = \$trimf0hi} $text]
 } -result {1 1 1 1 1 1 1}
 
@@ -282,6 +282,17 @@ test steps-failed-point {a failed operating point stops the steps, naming the co
     lassign [trim_run 8e6 steps 9] failed log
     list $failed [catch {trim::parse_steps $log} message] $message
 } -match glob -result {1 1 {*code 9 has no f0*}}
+
+test search-empty-plot {after the search a measurement with no analysis of its own finds no sweep} -body {
+    set dir [file join $::here .. build tests trim_empty_plot]
+    file delete -force $dir
+    file mkdir $dir
+    set control [trim::search v(a) 1.2 27]
+    set log [bench::simulate $dir trim_rlc tt "[read_case trim_rlc.sp]\n$control\nlet stale = 0\n\
+        meas ac stale when imag(v(a))=0\necho \"stale=\$&stale plot=\$curplot\"\n.endc\n.end\n"]
+    regexp -line {^stale=(\S*) plot=(\S*)} $log -> stale plot
+    list $stale [string match unknown* $plot]
+} -result {0 1}
 
 test search-failed-elsewhere {the same circuit with no failing code still picks 6} -body {
     lassign [trim_run 8e6 search -1] failed log

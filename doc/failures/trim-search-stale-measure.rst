@@ -18,3 +18,10 @@ Every code's sweep now starts on a new, empty plot (``setplot new``), so a sweep
 leaves nothing to measure, f0 reads as zero and the search fails with the code named. The trim
 procedure's tests run a resonator whose operating point fails at one code, in the full search and
 on the bisection's path.
+
+The same hazard reached past the search. At ss_hot (ss, 1.08 V, 105 C, code 14) the operating point
+of the cp100f testbench's own sweep failed after gmin stepping, source stepping and the transient
+operating point, so that sweep never ran, and the testbench measured the search's last sweep as its
+f0: 10.106 MHz, the f0 of code 14 at 1.2 V and 27 C. The testbench failed only on the next figure.
+The search now leaves an empty plot current once it has applied the code, so a testbench analysis
+that does not run leaves nothing to measure, and its first figure fails.
