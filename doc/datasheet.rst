@@ -73,10 +73,11 @@ Trim
 
 The trim code is found once per die, at 1.2 V and 27 C. Drive the tone into inp and inn, measure
 the band-pass centre from in3 to node 1 (the biquad's output), and keep the code whose centre lies
-nearest 10 MHz. Because f0 rises with the code at every corner, a bisection finds it in four to
-six steps. The code then holds over supply and temperature within the drift given below. The
-testbenches run the same procedure (``benches/trim.tcl``) in the ngspice session that measures the
-corner, so a mismatch sample keeps its draw.
+nearest 10 MHz. Because f0 rises with the code at every corner, a bisection on the phase at
+10 MHz (inverting at f0) finds the two codes around 10 MHz in three or four steps, and the nearer
+of the two is kept. The code then holds over supply and temperature within the drift given below.
+The testbenches run the same procedure (``benches/trim.tcl``) in the ngspice session that measures
+the corner, so a mismatch sample keeps its draw.
 
 Typical curves
 --------------
