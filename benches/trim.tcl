@@ -51,8 +51,8 @@ proc trim::sweep {response} {
 #
 # The search runs inside the measurement's own session at 1.2 V and 27 C, as a die is trimmed
 # once at test, and then puts the corner's supply and temperature back with the code it picked.
-# f0 rises with the code, so a bisection on the phase at the target finds the bracket: from
-# node 3 to node 1 the band-pass inverts at f0, so imag(h) at the target is negative while f0
+# f0 rises with the code, so a bisection on the phase at the target finds the bracket: from in3
+# to node 1 the band-pass inverts at f0, so imag(h) at the target is negative while f0
 # lies above it and positive while f0 lies below. Only the two ends of the bracket get a sweep,
 # and the nearer f0 wins, a tie to the lower code. A target beyond the range leaves the
 # bracket at that end, where the nearer code is the end code.

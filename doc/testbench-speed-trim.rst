@@ -88,7 +88,8 @@ signoff/devrez.toml trim --corner tt --at vdd=1.2 --at temp=27 --samples 0 -j 1`
 ss_hot --at vdd=1.08 --at temp=105``, the others with ``signoff sim signoff/devrez.toml cp100f thd
 noise --corner tt,ss_hot --samples 0``, and the steps testbench with ``signoff sim
 signoff/devrez.toml steps --corner tt --samples 0`` and ``--corner ss_hot``, and the model
-testbench with ``signoff sim signoff/devrez.toml model --corner tt --samples 0``.
+testbench with ``signoff sim signoff/devrez.toml model --corner tt --samples 0``. idd is a
+whole-receiver testbench (``signoff sim signoff/devrez.toml idd --corner tt,ss_hot --samples 0``).
 
 .. list-table::
    :header-rows: 1
@@ -208,11 +209,25 @@ testbench with ``signoff sim signoff/devrez.toml model --corner tt --samples 0``
      - trim_code, vout_uvrms
      - 14, 130.641
      - 14, 130.641
+   * - idd
+     - tt
+     - trim_code, idd_ma
+     - 8, 1.87403
+     - 8, 1.87403
+   * - idd
+     - ss_hot
+     - trim_code, idd_ma
+     - 14, 2.35891
+     - 14, 2.35891
    * - model
      - tt
      - trim_code, f0_mhz, qp, model_f0_mhz, model_qp, f0_err_pct
      - 8, 9.8564, 1.95427, 9.85132, 1.8977, 0.0515
      - 8, 9.8564, 1.95427, 9.85132, 1.8977, 0.0515
+
+In the whole receiver on ss at 1.2 V and 27 C, source stepping fails on code 7 and ngspice falls
+back to a transient operating point, before and after alike (idd at ss_hot). Its phase puts f0
+below 10 MHz, as the old search's sweep (7.75 MHz) did, far from the bracket at codes 13 and 14.
 
 At ss_hot the core's common-mode loops rail (node 1 sits 294 mV under vcm), and the corner's
 operating points come from ngspice's transient fallback. The search itself runs at 1.2 V and 27 C
@@ -250,6 +265,8 @@ thd         tt      123.6       120.7        64.4
 thd         ss_hot  72.7        61.9         57.4
 noise       tt      122.7       80.3         33.5
 noise       ss_hot  66.7        34.7         21.8
+idd         tt      102.3       not run      46.6
+idd         ss_hot  126.6       not run      63.4
 model       tt      116.2       not run      61.4
 ==========  ======  ==========  ===========  ==========
 
