@@ -68,7 +68,11 @@ and the detectors' 27 nodes, the loaded ones following the supply.
 The search now skips gmin stepping at each of its codes. Source stepping reaches the same node
 voltages (seven digits on the five nodes compared at tt), and the testbenches below give the same
 codes and figures as before. The option lasts until the next reset, so the corner's own analyses
-still run ngspice's full sequence.
+still run ngspice's full sequence. On ss at the trim point the operating points converge without
+stepping. On ff (trim testbench at ff_hot, code 3, 9.894 MHz, as in the sign-off results) gmin
+stepping fails at codes 7, 3 and 2 as well, and at code 7 source stepping fails too, so ngspice
+falls back to a transient operating point with or without gmin stepping, and the phase comes out
+the same (-0.44514, f0 far above 10 MHz).
 
 The last start in the table converges directly at the trim point on tt (codes 0, 8 and 15), and
 on ss, ff and ss with bcs passives (codes 0 and 15). It was not adopted, because the testbenches'
