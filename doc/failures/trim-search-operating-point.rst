@@ -50,3 +50,16 @@ the twelve internal nodes of both bias cores too, at their typical values. Run a
 sign-off's own decks with that include, sample 8 picks code 14 and gives a delay of 0.69 us
 (wake_tone) and a flag of 4e-9 with the 2.5 MHz interferer (wake_2m5), and wake_tone at tt gives
 exactly the figures of the sign-off run.
+
+Gmin stepping at the trim point
+-------------------------------
+
+At 1.2 V and 27 C on tt and ff, Newton's direct iteration and then dynamic and true gmin stepping
+failed on every code of the trim testbench's search, and source stepping found the operating
+point, about 13 s a code at tt. The search now skips gmin stepping (``option gminsteps=0`` after
+each code's reset), which gives the same operating point in about 3 s. Two codes still have no
+operating point by stepping, with or without gmin stepping, and ngspice falls back to a transient
+run: code 7 on ff (trim testbench at ff_hot), and code 7 of the whole receiver on ss (idd at
+ss_hot). Both lie far from their bracket (f0 about 12 MHz and 7.7 MHz), so the picks do not rest
+on them, but the fallback cannot be seen from the search's log, because ngspice's notes and the
+search's lines reach the log out of order. A start that converges at those codes is still open.
