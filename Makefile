@@ -52,7 +52,7 @@ threshold-mc: setup
 
 # Run the block testbenches at the passives against the transistors and at fast and cold, and the
 # whole receiver at the hot, low-supply and cold, high-supply ends of each process
-CROSSINGS := gmcell postamp detector comparator bias_trim trim cmfb threshold
+CROSSINGS := gmcell postamp detector comparator bias_trim trim steps cmfb threshold
 CROSSING_BLOCKS := ss_passive_low,ff_passive_high,ff_cold_high
 CROSSING_ENDS := tt_hot_low,tt_cold_high,ss_hot_low,ss_cold_high,ff_hot_low,ff_cold_high
 crossings: setup build/layout/gyrator.gds build/logic/wake_flag.sp
