@@ -1,7 +1,10 @@
 * Node 4 resonance and capacitance of the gyrator core
 * figures: f_res_mhz
 * node4: y4
+
+* extracted core from the sign-off's netlist, the fixture around it as schematic
 .include frontend.inc
+.include fixture.inc
 
 * differential test current into node 4, off during the trim search
 .param inj=0
