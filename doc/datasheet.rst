@@ -168,20 +168,21 @@ Drawn gyrator core
 ~~~~~~~~~~~~~~~~~~
 
 ``signoff run signoff/gyrator.toml`` judges the drawn core alone. The kit's DRC finds no error,
-LVS matches, and the core is extracted with its capacitance only. The testbench feeds it from the
-bias block at the corner's trim code and loads it as in the biquad.
+LVS matches, and the core is extracted with its capacitance only. The testbench places the
+extracted core in a schematic fixture: the bias block at the corner's trim code, the biquad's other
+gm cells and common-mode amplifiers, and the post-amplifier and detectors as loads. This table
+also gives ss_hot (slow devices, rppd and MIM at their high ends, 1.08 V, 105 C).
 
-=======================================================  ====================  ===========  ===========  ===========
-Figure                                                   Limit                 tt           ss_cold      ff_hot
-=======================================================  ====================  ===========  ===========  ===========
-Node 4 resonance (MHz)                                   at least 100          133.4        140.5        118.7
-Node 4 capacitance a side (fF)                           stretch, 175          127          124          144
-=======================================================  ====================  ===========  ===========  ===========
+=======================================================  ====================  ===========  ===========  ===========  ===========
+Figure                                                   Limit                 tt           ss_cold      ss_hot       ff_hot
+=======================================================  ====================  ===========  ===========  ===========  ===========
+Node 4 resonance (MHz)                                   at least 100          133.4        140.5        76.1         118.7
+Node 4 capacitance a side (fF)                           stretch, 175          127          124          173          144
+=======================================================  ====================  ===========  ===========  ===========  ===========
 
-The core itself is extracted, but the blocks around it in this testbench stay schematic, so the
-sign-off holds the resonance row to the schematic and it stays listed as open. Node 4's
-capacitance was 216 fF a side at ff_hot before g6's cascodes were halved and g7's and g8's input
-pairs shortened (``doc/failures/gyrator-node4-extracted-budget.rst``).
+The resonance misses at ss_hot, a fault of the core as designed with slow devices at 105 C and
+1.08 V, where node 4 carries 173 fF a side. Node 4's capacitance was 216 fF a side at ff_hot before g6's cascodes were halved and
+g7's and g8's input pairs shortened (``doc/failures/gyrator-node4-extracted-budget.rst``).
 
 Behavioural model
 ~~~~~~~~~~~~~~~~~
@@ -270,7 +271,7 @@ Run                                                Figures
 wake_tone and wake_2m5 at ss_cold, sample 8,       that sample's wake delay and 2.5 MHz flag
 from the sign-off's decks with commit 4323af9
 ``signoff run signoff/gyrator.toml``, commit       the drawn core's rows, DRC, LVS and extraction
-243f888, SIGNOFF OPEN
+d1d19b4, SIGNOFF OPEN
 ``make selectivity``, ``make trip-sweep`` and      the model's sweeps and their curves
 ``make delay-sweep``, commit ad9dd4d
 ``make bandpass-plot``, commit 12310c4             the band-pass curves
@@ -297,5 +298,5 @@ The rows below are not met, and each stands in ``signoff/pending`` with its reas
 * The post-amplifier's gain spans 25.83 to 26.45 dB over eight mismatch samples at tt, inside
   26 dB within 0.5 dB, but ``make threshold-mc`` stops in one sample's trip ramp on a time step,
   so that run does not report the row.
-* The node 4 resonance is met on the extracted core but held to the schematic, because the blocks
-  around the core in its testbench have no layout.
+* The node 4 resonance of the extracted core misses at ss_hot (76.1 MHz against at least
+  100 MHz), although it is met at tt, ss_cold and ff_hot.
