@@ -37,6 +37,9 @@ xdet vdd 0 pap pan det vbn_u detector
 xrep vdd 0 refp refn rep vbn_u detector
 xcmp vdd 0 det rep cmp vbn_u comparator
 xflag flag vdd cmp vdd vdd 0 sg13g2_dlhrq_1
+* Start the latch cleared. The operating point can leave it balanced between its two states, and
+* where the comparator then opened it, one mismatch sample stopped with 'timestep too small'.
+.ic v(xflag.qint)=0
 cwcmp cmp 0 10f
 
 .control
