@@ -295,8 +295,7 @@ The rows below are not met, and each stands in ``signoff/pending`` with its reas
 * At the crossings of the ranges, outside the sign-off corners, the trimmed f0 misses by 0.07 MHz
   (ss, -40 C, 1.32 V) and 0.15 MHz (ff, 105 C, 1.08 V), and Qp falls to 1.63 and 1.66 where the
   gm cell's gain falls to 22 and 42.
-* The post-amplifier's gain spans 25.83 to 26.45 dB over eight mismatch samples at tt, inside
-  26 dB within 0.5 dB, but ``make threshold-mc`` stops in one sample's trip ramp on a time step,
-  so that run does not report the row.
+* The post-amplifier's gain spans 25.83 to 26.45 dB over eight mismatch samples at tt, a sigma
+  of 0.25 dB, inside 26 dB within 0.5 dB (``make threshold-mc``, commit b8e4129, schematic).
 * The node 4 resonance of the extracted core misses at ss_hot (76.1 MHz against at least
   100 MHz), although it is met at tt, ss_cold and ff_hot.

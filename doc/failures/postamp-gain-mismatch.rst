@@ -174,18 +174,14 @@ Under mismatch (``make threshold-mc``, same change) the gain spans 25.83 to 26.4
 eight samples, a sigma of 0.25 dB, inside 26 dB within 0.5 dB. Over the first seven samples the
 upper trip spans 12.79 to 13.67 mV and the lower trip 11.28 to 12.16 mV, against 11.9 to 15.5 mV
 and 10.5 to 13.8 mV before. Sample 8 printed its gain (25.88 dB) and then stopped in the 2000 V/s
-ramp with "timestep too small" at vbn_u, as the comparator switched, so the run reports the row
-as not measured. The same sample on the base finished. Run by hand outside the testbench with
-the ramps at a 1 ns step, sample 8 finishes, with an upper trip of 13.64 mV and a lower trip of
-12.14 mV, so the failure is numerical. The core's loop gain is -1.8 at tt against -0.1 before,
+ramp with "timestep too small" at vbn_u, as the comparator switched. The cause and the fix are
+given in `Sample 8's trip ramp`_. The core's loop gain is -1.8 at tt against -0.1 before,
 because m2 is four times sparser, but the loop does not ring. A current kick of 2 uA for 20 ns
 into the twin's foot moves vbn_u by 2.4 mV, which is back within 0.1 mV 40 ns after the kick at
 every corner, against 130 to 140 ns before (short deck, corner models without mismatch).
 
-Two points stay open with attempt 3:
+One point stays open with attempt 3:
 
-* Sample 8's 2000 V/s ramp in the threshold testbench, a convergence failure of the kind the step
-  test already works around with a 1 ns step. The testbench was left as it is.
 * At ff_hot m1 sits at 0.19 V of Vds with 0.25 V of Vov, at the edge of saturation, because m2's
   lower density drops the foot by 90 mV. The sign-off corners hold, but the crossings of the
   ranges were not run.
@@ -196,3 +192,41 @@ shrink the second term but move the stage poles and the reference device's match
 tried. Attempts 1 and 2 were not run through ``make threshold-mc``, nor through the start-up
 and bias testbenches. Their trips in the threshold testbench stay within the limits at all three
 corners (upper 12.71 to 15.11 mV, lower 11.36 to 13.30 mV).
+
+Sample 8's trip ramp
+--------------------
+
+The threshold testbench loads the comparator with the flag latch, whose reset is held high. The
+operating point fails both gmin steppings and is found by source stepping, which can leave the
+latch balanced between its states. In sample 8 the latch's inner nodes sit at 0.61 V and 0.57 V
+with its output at 1.05 V. The comparator's rising edge in the 2000 V/s ramp opens the latch, and
+at 9.18 us the step falls to 2.5e-21 s. ngspice then names vbn_u, because at such steps the
+charge currents of the many gates on that node no longer converge. The same run finishes with
+the latch taken out, and also with the latch started from a defined state. A run by hand with a
+1 ns step limit on the ramps had finished too (13.64 mV and 12.14 mV).
+
+The testbench therefore starts the latch cleared, with an initial condition on its inner node
+(``.ic v(xflag.qint)=0``). The AC analysis and the circuit are unchanged, and the 2 ns step
+limit of the ramps stays. The figures below come from ``signoff sim benches/threshold_mc.toml
+threshold -j 2``, on commit 4b88951 before the change and on commit b8e4129 after it
+(schematic, tt).
+
+===========  ==============  =============  =============  ===============  ===============
+Sample       Gain, 10 MHz,   Upper trip,    Lower trip,    Upper trip,      Lower trip,
+             dB              mV, before     mV, before     mV, after        mV, after
+===========  ==============  =============  =============  ===============  ===============
+1            26.128          13.483         11.995         13.483           11.995
+2            25.852          13.671         12.160         13.671           12.161
+3            26.272          12.903         11.406         12.903           11.406
+4            26.369          12.992         11.447         12.992           11.447
+5            26.454          12.953         11.425         12.953           11.425
+6            25.827          13.511         12.012         13.511           12.012
+7            26.271          12.790         11.276         12.790           11.276
+8            25.881          stopped        stopped        13.663           12.157
+===========  ==============  =============  =============  ===============  ===============
+
+The gain is the same to the last printed digit before and after, because it comes from the AC
+analysis. The eight samples span 25.83 to 26.45 dB, 0.63 dB, with a mean of 26.13 dB and a
+sigma of 0.249 dB. The ramps' readings of samples 1 to 7 move by 0.0002 mV at most, and the
+extrapolated lower trip of sample 2 by one digit. The step delays and release times move by
+9 ps at most, and the ripple by 0.0001 mV.
