@@ -1,6 +1,9 @@
 * Biquad parts for the model fit at the trimmed code
 .param vsup=@VDD trim=@TRIM
 
+* node 2's amplifier sizes, from the biquad
+.include ../ip/biquad.sp
+
 * supply, trim pins and the bias block
 vdd vdd 0 {vsup}
 vt3 trim3 0 {vsup*floor(trim/8)}
@@ -73,7 +76,7 @@ vk1n k1n vc dc 0 ac -0.5
 xk1 vdd 0 k1p k1n vcm k1o vbn cmamp ws=1.5u ciw=65u
 vk2p k2p vc dc 0 ac 0.5
 vk2n k2n vc dc 0 ac -0.5
-xk2 vdd 0 k2p k2n vcm k2o vbn cmamp ws=0.75u ciw=92u
+xk2 vdd 0 k2p k2n vcm k2o vbn cmamp ws={node2_ws} ciw={node2_ciw}
 vk3p k3p vc dc 0 ac 0.5
 vk3n k3n vc dc 0 ac -0.5
 xk3 vdd 0 k3p k3n vcm k3o vbn cmamp ws=12u
@@ -85,7 +88,7 @@ xk4 vdd 0 k4p k4n vcm k4o vbn cmamp ws=1u ls=1u wi=0.5u li=1u ciw=55u
 vxip xip vc dc 0 ac 0.5
 vxin xin vc dc 0 ac -0.5
 xgx vdd 0 xip xin x4p x4n x3p x3n x2p x2n vbn vcn x2g x3g x4g gyrator
-xcx2 vdd 0 x2p x2n vcm x2g vbn cmamp ws=0.75u ciw=92u
+xcx2 vdd 0 x2p x2n vcm x2g vbn cmamp ws={node2_ws} ciw={node2_ciw}
 xcx3 vdd 0 x3p x3n vcm x3g vbn cmamp ws=12u
 xcx4 vdd 0 x4p x4n vcm x4g vbn cmamp ws=1u ls=1u wi=0.5u li=1u ciw=55u
 vx4p x4p xs4p 0
@@ -105,7 +108,7 @@ cx2n xs2n 0 1
 vyip yip vc 0
 vyin yin vc 0
 xgy vdd 0 yip yin y4p y4n y3p y3n y2p y2n vbn vcn y2g y3g y4g gyrator
-xcy2 vdd 0 y2p y2n vcm y2g vbn cmamp ws=0.75u ciw=92u
+xcy2 vdd 0 y2p y2n vcm y2g vbn cmamp ws={node2_ws} ciw={node2_ciw}
 xcy3 vdd 0 y3p y3n vcm y3g vbn cmamp ws=12u
 xcy4 vdd 0 y4p y4n vcm y4g vbn cmamp ws=1u ls=1u wi=0.5u li=1u ciw=55u
 iy4p 0 y4p dc 0 ac 0.5u
@@ -123,7 +126,7 @@ cy2n ys2n 0 1
 vzip zip vc 0
 vzin zin vc 0
 xgz vdd 0 zip zin z4p z4n z3p z3n z2p z2n vbn vcn z2g z3g z4g gyrator
-xcz2 vdd 0 z2p z2n vcm z2g vbn cmamp ws=0.75u ciw=92u
+xcz2 vdd 0 z2p z2n vcm z2g vbn cmamp ws={node2_ws} ciw={node2_ciw}
 xcz3 vdd 0 z3p z3n vcm z3g vbn cmamp ws=12u
 xcz4 vdd 0 z4p z4n vcm z4g vbn cmamp ws=1u ls=1u wi=0.5u li=1u ciw=55u
 iz3p 0 z3p dc 0 ac 0.5u

@@ -1,5 +1,11 @@
 * Devrez Neag 2 biquad
 
+* node 2's common-mode amplifier
+* Global, because the model testbench places the same amplifier. Its 0.75 um pairs and 92 um
+* capacitor lower the loop's crossover and its integrator's zero, because at 1 um and 65 um the
+* loop had 44 degrees at ss, -40 C, 1.32 V. Pairs of 0.5 um crushed their tails at ff_hot.
+.param node2_ws=0.75u node2_ciw=92u
+
 * Receiver mode drives in3 and holds in1 and in2 at vcm. The band-pass is taken from node 1
 * (out1) and the high-pass from node 2 (out2).
 .subckt biquad vdd vss in1p in1n in2p in2n in3p in3n out1p out1n out2p out2n n4p n4n vbn vcm vcn
@@ -23,10 +29,7 @@ xgyr vdd vss in3p in3n n4p n4n n3p n3n out2p out2n vbn vcn cm2g cm3g cm4g gyrato
 * Each drives cmNc, and the level above ties cmNc to the load gates cmNg, so the cmfb testbench
 * can break every loop of a node at one point.
 xcm1 vdd vss out1p out1n vcm cm1c vbn cmamp ws=1.5u ciw=65u
-* Node 2's 0.75 um pairs and 92 um capacitor lower its loop's crossover and its integrator's zero,
-* because at 1 um and 65 um the loop had 44 degrees at ss, -40 C, 1.32 V. Pairs of 0.5 um crushed
-* their tails at ff_hot.
-xcm2 vdd vss out2p out2n vcm cm2c vbn cmamp ws=0.75u ciw=92u
+xcm2 vdd vss out2p out2n vcm cm2c vbn cmamp ws={node2_ws} ciw={node2_ciw}
 xcm3 vdd vss n3p n3n vcm cm3c vbn cmamp ws=12u
 xcm4 vdd vss n4p n4n vcm cm4c vbn cmamp ws=1u ls=1u wi=0.5u li=1u ciw=55u
 
