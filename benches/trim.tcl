@@ -21,15 +21,11 @@ proc trim::arguments {response vdd temp} {
 }
 
 # Control lines that put one code, held in trimcode, on the circuit at the trim point
-#
-# At the trim point gmin stepping fails on this circuit and source stepping finds the operating
-# point, so the search skips gmin stepping (13 s to 3 s a code at tt). The option lasts until the
-# next reset, so the corner's own analyses keep ngspice's full sequence.
 proc trim::set_code {} {
     variable trim_vdd
     variable trim_temp
     return [list "  alterparam trim=\$trimcode" "  alterparam vsup=$trim_vdd" "  reset" \
-        "  option temp=$trim_temp" "  option gminsteps=0"]
+        "  option temp=$trim_temp"]
 }
 
 # Control lines that sweep the code in trimcode and leave its f0 in trimf0

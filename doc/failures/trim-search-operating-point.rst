@@ -56,8 +56,8 @@ Gmin stepping at the trim point
 
 At 1.2 V and 27 C on tt and ff, Newton's direct iteration and then dynamic and true gmin stepping
 failed on every code of the trim testbench's search, and source stepping found the operating
-point, about 13 s a code at tt. The search now skips gmin stepping (``option gminsteps=0`` after
-each code's reset), which gives the same operating point in about 3 s. Two codes still have no
+point, about 13 s a code at tt. Every configuration now skips gmin stepping (``gminsteps=0`` in
+its spice options), which gives the same operating point in about 3 s. Two codes still have no
 operating point by stepping, with or without gmin stepping, and ngspice falls back to a transient
 run: code 7 on ff (trim testbench at ff_hot), and code 7 of the whole receiver on ss (idd at
 ss_hot). Both lie far from their bracket (f0 about 12 MHz and 7.7 MHz), so the picks do not rest
