@@ -17,6 +17,9 @@ set num_threads=1
 * @trim-bisect (v(xdut.out1p)-v(xdut.out1n))/(v(xdut.in3p)-v(xdut.in3n))
 
 * transient from the operating point at the corner's supply
+* Gmin stepping is skipped, because it failed on this operating point at every corner tried
+* and cost about 10 s before source stepping converged.
+option gminsteps=0
 save wake vdd vdd#branch xdut.det xdut.rep xdut.vcm xdut.out1p xdut.out1n xdut.out2p xdut.out2n
 + xdut.xbq.n3p xdut.xbq.n3n xdut.n4p xdut.n4n
 tran 2n 14.7u
