@@ -67,33 +67,36 @@ Where the time goes
 
 The split below comes from ``rusage all`` after each analysis in a copy of wake_tone's control
 block, at tt, ``signoff sim signoff/devrez.toml wake_tone --corner tt --samples 0 -j 1``, on a
-machine shared with two other simulations. Before is commit faedddc, after is the deck of commit
-81c64a8.
+machine shared with two other simulations. Before is commit faedddc. After is the deck of commit
+81c64a8 and of commit efc11d6, which skips gmin stepping for the transient's operating point.
 
-=========================================  =================  ================
-Part of the wake_tone run at tt            Before             After
-=========================================  =================  ================
-netlist loading                            1.8 s              1.3 s
-trim search, four codes by bisection       75.3 s             78.8 s
-transient operating point                  0.3 s              14.3 s
-transient                                  170.6 s, 15,254    66.5 s, 5,953
-                                           steps              steps
-whole ngspice run                          249.0 s            160.8 s
-=========================================  =================  ================
+=====================================  ================  ===============  ===============
+Part of the wake_tone run at tt        faedddc           81c64a8          efc11d6
+=====================================  ================  ===============  ===============
+netlist loading                        1.8 s             1.3 s            1.7 s
+trim search, four codes by bisection   75.3 s            78.8 s           63.4 s
+transient operating point              0.3 s             14.3 s           2.9 s
+transient                              170.6 s, 15,254   66.5 s, 5,953    59.5 s, 5,953
+                                       steps             steps            steps
+whole ngspice run                      249.0 s           160.8 s          127.6 s
+=====================================  ================  ===============  ===============
+
+The trim search is the same in all three runs, so its spread of 63 to 79 s is the machine's load.
 
 The transient operating point is now the full operating point at the corner's supply. As in the
-trim search, Newton and gmin stepping fail on it and source stepping converges in about 3,400
-iterations. From a nodeset on every node the same point converges in four iterations, but a short
-nodeset that does so at tt sent the ss corner back to source stepping, so the include keeps the
-bias cores' nodesets alone.
+trim search, Newton and gmin stepping fail on it and source stepping converges. Gmin stepping
+alone took about 10 s of each such operating point, so the transient skips it (``option
+gminsteps=0``). From a nodeset on every node the same point converges in four Newton iterations,
+but a short nodeset that does so at tt sent the ss corner back to source stepping, so the include
+keeps the bias cores' nodesets alone. The trim search still steps gmin first at every code.
 
 Before and after
 ----------------
 
 Every run is ``signoff sim signoff/devrez.toml BENCH --corner CORNER --samples 0 -j 1`` on the
 schematic with the extracted gyrator core. Before is commit faedddc, run with other benches side by
-side. After is commit 81c64a8 (wake_tone at tt with ``rusage`` lines added to its control block),
-two runs side by side. Steps are the transient's accepted time points.
+side. After is commit efc11d6, two runs side by side. Steps are the transient's accepted time
+points.
 
 =========  ======  ====================  ==========  ==========
 Testbench  Corner  Figure                Before      After
@@ -105,7 +108,7 @@ wake_tone  tt      flag_after_tone_frac  6.43e-8     6.43e-8
 wake_tone  tt      start_idd_ma                      1.874
 wake_tone  tt      start_cm_mv                       2.49
 wake_tone  tt      steps                 15,254      5,953
-wake_tone  tt      ngspice time (s)      353.3       160.8
+wake_tone  tt      ngspice time (s)      353.3       111.6
 wake_tone  ss_hot  t_assert_us           none        none
 wake_tone  ss_hot  margin_mv             -12.24      -13.58
 wake_tone  ss_hot  flag_return_frac      2.33e-7     2.33e-7
@@ -113,35 +116,46 @@ wake_tone  ss_hot  flag_after_tone_frac  2.33e-7     2.33e-7
 wake_tone  ss_hot  start_idd_ma                      2.412
 wake_tone  ss_hot  start_cm_mv                       146.7
 wake_tone  ss_hot  steps                 15,105      5,714
-wake_tone  ss_hot  ngspice time (s)      352.6       146.7
+wake_tone  ss_hot  ngspice time (s)      352.6       121.0
 wake_2m5   tt      flag_max_frac         6.43e-8     6.43e-8
 wake_2m5   tt      margin_mv             30.741      30.726
 wake_2m5   tt      start_idd_ma                      1.874
 wake_2m5   tt      start_cm_mv                       2.49
 wake_2m5   tt      steps                 9,716       7,803
-wake_2m5   tt      ngspice time (s)      274.6       171.4
+wake_2m5   tt      ngspice time (s)      274.6       134.9
 wake_2m5   ss_hot  flag_max_frac         1.0002      1.0003
 wake_2m5   ss_hot  margin_mv             -15.617     -15.585
 wake_2m5   ss_hot  start_idd_ma                      2.412
 wake_2m5   ss_hot  start_cm_mv                       146.7
 wake_2m5   ss_hot  steps                 9,473       7,581
-wake_2m5   ss_hot  ngspice time (s)      208.5       170.7
+wake_2m5   ss_hot  ngspice time (s)      208.5       153.2
 wake_40m   tt      flag_max_frac         6.43e-8     6.43e-8
 wake_40m   tt      margin_mv             42.740      42.740
 wake_40m   tt      n4_pk_mv              68.10       68.10
 wake_40m   tt      start_idd_ma                      1.874
 wake_40m   tt      start_cm_mv                       2.49
 wake_40m   tt      steps                 18,832      16,918
-wake_40m   tt      ngspice time (s)      384.5       315.3
+wake_40m   tt      ngspice time (s)      384.5       261.4
+wake_40m   ss_hot  flag_max_frac         2.33e-7     2.33e-7
+wake_40m   ss_hot  margin_mv             27.904      27.897
+wake_40m   ss_hot  n4_pk_mv              100.55      100.49
+wake_40m   ss_hot  start_idd_ma                      2.412
+wake_40m   ss_hot  start_cm_mv                       146.7
+wake_40m   ss_hot  steps                 18,710      16,796
+wake_40m   ss_hot  ngspice time (s)      410.0       325.7
 =========  ======  ====================  ==========  ==========
 
 The times of the two columns come from differently loaded machines, so the steps are the fairer
-measure. wake_tone at tt ran the before deck again beside the after runs in 249.0 s, against
-160.8 s after.
+measure. Run beside one other simulation, wake_tone's before deck took 249.0 s at tt (with
+``rusage`` lines, see above).
 
 wake_tone gains most, because its 1 ns step limit is gone as well as 3.8 us of its run. wake_2m5
 keeps its 2 ns steps and gains the 3.8 us alone. wake_40m gains least, because the 40 MHz
-interferer holds its steps near 0.9 ns over the whole run, not the step limit.
+interferer holds its steps near 0.9 ns over the whole run, not the step limit. The trim search is
+now the larger part of every wake run at tt.
+
+At tt every figure stays within its noise. The delay moves by 2.4 ns and the margin by 0.4 mV in
+wake_tone, and the quiet margins by less than 0.02 mV.
 
 At ss_hot the core does not settle. Node 1's and node 2's common modes swing by about 0.57 V
 peak to peak at 0.8 MHz in both the ramp run and the run from the operating point, and the

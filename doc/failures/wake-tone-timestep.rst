@@ -17,7 +17,7 @@ gyrator where the design has one):
 ======================================================  ============  =========  ===========
 Design and deck                                         Code picked   t_assert   margin
 ======================================================  ============  =========  ===========
-commit faedddc, supply ramp                             3             0.5986 us  25.64 mV
+commit faedddc, supply ramp, its 1 ns tmax removed      3             0.5986 us  25.64 mV
 commit 81c64a8, from the operating point                3             0.5986 us  25.64 mV
 commit 52a6254's schematic, gyrator not extracted       3             0.6230 us  23.14 mV
 ======================================================  ============  =========  ===========
@@ -25,10 +25,11 @@ commit 52a6254's schematic, gyrator not extracted       3             0.6230 us 
 The layout extracted at commit 52a6254 is not kept, so the failing circuit itself can't be run
 again.
 
-The comparator's edge is not too fast for the step control. In the run from the operating point
-the steps fall to 4 ps at the comparator's rising edge and at the clr_n edges, with 73 steps in the
+The comparator's edge is not too fast for the step control. In a copy of the deck of commit
+81c64a8 at ff_hot that saved the comparator's nodes, with code 3 set in place of the search, the
+steps fall to 4 ps at the comparator's rising edge and at the clr_n edges, with 73 steps in the
 40 ns around the edge, and 161 of 6,081 steps were rejected over the run. The output switches at
-4.4 V/ns, the buffer's input at 1.5 V/ns, and swing at 0.16 V/ns. ngspice reports "timestep too
+4.4 V/ns, the first inverter's output (drive) at 1.5 V/ns, and swing at 0.16 V/ns. ngspice reports "timestep too
 small" only when the step falls under 1e-11 of tmax (2e-20 s at 2 ns), which takes a time point
 whose Newton iteration fails again and again while the step is cut, not an edge that needs short
 steps.
