@@ -154,6 +154,9 @@ keeps its 2 ns steps and gains the 3.8 us alone. wake_40m gains least, because t
 interferer holds its steps near 0.9 ns over the whole run, not the step limit. The trim search is
 now the larger part of every wake run at tt.
 
+At ss_cold the operating point does not converge, so the three testbenches stop there. The
+starting point is the cause, as the failure note on the wake testbenches at ss_cold describes.
+
 At tt every figure stays within its noise. The delay moves by 2.4 ns and the margin by 0.4 mV in
 wake_tone, and the quiet margins by less than 0.02 mV.
 

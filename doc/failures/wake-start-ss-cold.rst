@@ -1,0 +1,35 @@
+Wake testbenches find no operating point at ss_cold
+===================================================
+
+wake_tone, wake_2m5 and wake_40m start their transient from the operating point at the corner's
+supply and temperature. At ss_cold (1.08 V, -40 C, code 14) that operating point does not
+converge, and the run stops: source stepping fails, ngspice's transient fallback stops with
+"Transient op failed, timestep too small", and the transient does not run (wake_tone, signoff sim
+at ss_cold, commit efc11d6, schematic with the extracted gyrator core). tt, ss_hot and ff_hot
+converge by source stepping.
+
+Cause
+-----
+
+The starting point, not a missing solution. An operating point on that corner's own deck with
+every node set by .nodeset to its value after a 1 us supply ramp and 3 us of clear converges in
+Newton's first steps, within 3 s. The include's nodesets hold the bias cores at their typical values,
+which lie far from ss_cold's (vbc_f 0.85 V against 0.67 V, pg_f 0.61 V under the supply against
+0.56 V, cm1 and cm4 0.61 V under the supply against 0.69 V). Each of these failed
+at ss_cold:
+
+- the include's nodesets alone, with and without gmin stepping
+- the include's nodesets set to ss_cold's values
+- ss_cold's values on the receiver's top-level nets, alone or with the bias block, or with the
+  biquad and post-amplifier, or with all three
+- ss_cold's values on the bias block alone
+- ss_cold's values on the detectors, comparator, flag and input network
+- tt's values on every node
+- 1000 iterations (itl1, itl6) or 200 source steps
+
+Fix
+---
+
+None yet. The operating point at ss_cold needs a starting point near ss_cold's own state on nodes
+of more than one block, for example nodesets chosen by corner, or the testbenches keep the supply
+ramp at ss_cold.
