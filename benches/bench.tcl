@@ -44,66 +44,6 @@ proc bench::figures {log names} {
     return $values
 }
 
-# Read how a deck starts its transient
-#
-# The line `* start: op` declares a start from the operating point, with no supply ramp.
-proc bench::start {text} {
-    set found {}
-    foreach line [split $text \n] {
-        if {[regexp {^\*\s*start:(.*)$} $line -> value]} {
-            if {$found ne ""} {
-                error "bench: the deck declares its start twice"
-            }
-            set found [string trim $value]
-            if {$found ne "op"} {
-                error "bench: unknown start '$found'"
-            }
-        }
-    }
-    return $found
-}
-
-# Mark the transient of a deck that starts from its operating point
-#
-# The log line `transient_start` comes just before the deck's one tran line, so the check below
-# reads that transient's operating point alone. The trim search's operating points may still fall
-# back, as its AC sweeps do not depend on where a latch settled.
-proc bench::mark_transient {text} {
-    set lines [split $text \n]
-    set found [lsearch -all -regexp $lines {^\s*tran\s}]
-    if {[llength $found] != 1} {
-        error "bench: a deck that starts from its operating point needs one tran line, not [llength $found]"
-    }
-    set index [lindex $found 0]
-    return [join [linsert $lines $index "echo transient_start"] \n]
-}
-
-# Check that the transient started from a converged operating point
-#
-# When Newton, gmin stepping and source stepping all fail, ngspice 45 solves the operating point
-# by a transient of its own from zero and notes "Transient op started" on stderr. The deck's
-# transient would then start from wherever that run stopped, latches included. The notes can land
-# inside a line of stdout, so they are searched as text.
-proc bench::operating_point {log} {
-    set marks [regexp -all -line {^transient_start\s*$} $log]
-    if {$marks != 1} {
-        error "bench: the log marks $marks transient starts, expected one"
-    }
-    regexp -line -indices {^transient_start\s*$} $log span
-    set rest [string range $log [lindex $span 1] end]
-    set solved [string first "Initial Transient Solution" $rest]
-    if {$solved < 0} {
-        error "bench: the log shows no initial transient solution"
-    }
-    set start [string range $rest 0 $solved]
-    foreach note {"Transient op started" "Transient op finished" "Transient op failed"
-            "source stepping failed"} {
-        if {[string first $note $start] >= 0} {
-            error "bench: the transient's operating point fell back to a transient one ('$note')"
-        }
-    }
-}
-
 # Write the ngspice control lines of one loop-gain measurement
 #
 # Tian's double injection: a 0 V source from the driver side X to the load side Y, and a
@@ -307,16 +247,8 @@ proc bench::run {deck} {
     lassign [compose $deck [need SIGNOFF_HEADER] [need SIGNOFF_NETLIST] $corner \
         [need SIGNOFF_VDD] [need SIGNOFF_TEMP]] text searched source loops
     set names [declared $source]
-    set start [start $source]
-
-    if {$start eq "op"} {
-        set text [mark_transient $text]
-    }
 
     set log [simulate $dir $name $corner $text]
-    if {$start eq "op"} {
-        operating_point $log
-    }
 
     # Check the search and print the figures
     set values [figures $log $names]

@@ -13,6 +13,8 @@ alterparam ramp=1
 reset
 option temp=@TEMP
 
+* KLU runs the transient about a fifth faster than the default solver
+option klu
 save vdd#branch
 tran 2n 6u
 meas tran iavg avg vdd#branch from=5u to=6u

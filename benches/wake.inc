@@ -1,10 +1,8 @@
-* Whole receiver with source, supply and flag load
+* Whole receiver with source, supply ramp and flag load
 
 * supply
-* Flat during the trim search and for the testbenches that start their transient from the
-* operating point. wake_idle and idd set ramp=1 for a 1 us ramp from zero, which proves power-up.
-* Keep the search on the flat supply, because a transient fallback of its operating points reads
-* the source at time zero.
+* Flat during the trim search, a 1 us ramp from zero for the transient. The search's
+* operating points fall back to a transient one at ss, which reads the source at time zero.
 .param vsup={vdd} trim=8 tramp=1u ramp=0
 vdd vdd 0 dc {vsup} pwl(0 {vsup*(1-ramp)} {tramp} {vsup})
 

@@ -387,67 +387,6 @@ test loopgain-bad-name {a node name with a bracket fails} -body {
     bench::loopgain a {v(x)} y vbrk 1
 } -returnCodes error -match glob -result {*not a plain name*}
 
-# start from the operating point
-test start-none {a deck without a start line declares none} -body {
-    bench::start "* title\n* figures: a\n"
-} -result {}
-
-test start-op {the start line declares an operating point} -body {
-    bench::start "* title\n* figures: a\n* start: op\n"
-} -result op
-
-test start-unknown {an unknown start fails} -body {
-    bench::start "* title\n* start: ramp\n"
-} -returnCodes error -match glob -result {*unknown start 'ramp'*}
-
-test start-twice {a start declared twice fails} -body {
-    bench::start "* start: op\n* start: op\n"
-} -returnCodes error -match glob -result {*start twice*}
-
-test operating-point-clean {a wake log whose operating point converged passes} -body {
-    bench::operating_point [read_case start_op_clean.log]
-} -result {}
-
-test operating-point-fallback {a log with the transient fallback fails} -body {
-    bench::operating_point [read_case start_op_fallback.log]
-} -returnCodes error -match glob -result {*fell back*Transient op started*}
-
-test operating-point-search-fallback {a fallback in the trim search ahead of the mark passes} -body {
-    bench::operating_point [read_case start_op_search_fallback.log]
-} -result {}
-
-test operating-point-no-mark {a log without the transient mark fails} -body {
-    bench::operating_point [string map {transient_start {}} [read_case start_op_clean.log]]
-} -returnCodes error -match glob -result {*marks 0 transient starts*}
-
-test mark-transient {the mark goes just before the one tran line} -body {
-    bench::mark_transient ".control\nsave a\ntran 2n 1u\nmeas tran x\n.endc"
-} -result ".control\nsave a\necho transient_start\ntran 2n 1u\nmeas tran x\n.endc"
-
-test mark-transient-two {a deck with two tran lines fails} -body {
-    bench::mark_transient "tran 2n 1u\ntran 2n 2u"
-} -returnCodes error -match glob -result {*one tran line, not 2*}
-
-test operating-point-garbled {a log cut off before the transient fails} -body {
-    bench::operating_point [read_case start_op_garbled.log]
-} -returnCodes error -match glob -result {*no initial transient solution*}
-
-test operating-point-missing {an empty log fails} -body {
-    bench::operating_point ""
-} -returnCodes error -match glob -result {*marks 0 transient starts*}
-
-test start-op-run-converged {a deck that starts from its converged operating point runs} -body {
-    bench::figures [run_case start_op_converged.sp] vb_v
-} -match regexp -result {^vb_v 1\.37\d*$}
-
-test start-op-run-fallback {a deck that starts from its operating point fails on the fallback} -body {
-    run_case start_op_fallback.sp
-} -returnCodes error -match glob -result {*fell back*}
-
-test start-none-run-fallback {the same fallback passes a deck that declares no start} -body {
-    bench::figures [run_case start_none_fallback.sp] vb_v
-} -match regexp -result {^vb_v 1\.37\d*$}
-
 set failed $::tcltest::numTests(Failed)
 set passed $::tcltest::numTests(Passed)
 cleanupTests

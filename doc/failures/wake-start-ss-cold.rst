@@ -30,6 +30,9 @@ at ss_cold:
 Fix
 ---
 
-None yet. The operating point at ss_cold needs a starting point near ss_cold's own state on nodes
-of more than one block, for example nodesets chosen by corner, or the testbenches keep the supply
-ramp at ss_cold.
+None found. The wake testbenches keep their supply ramp and the 3 us clear at every corner, as
+wake_idle does, and the start from the operating point was dropped with its start figures and
+its fallback check. The speed comes from the 2 ns step limit, the KLU solver and the trim
+search's operating points instead (see the testbench speed note). An operating point that
+converges at ss_cold needs a start near ss_cold's own state on nodes of more than one block,
+which nodesets chosen by corner would give, or a bias core that source stepping can follow.

@@ -1,16 +1,0 @@
-* Diode string from its operating point
-* figures: vb_v
-* start: op
-v1 a 0 dc 5
-r1 a b 1k
-d1 b c dstring
-d2 c 0 dstring
-c1 b 0 1p
-.model dstring d is=1e-14 n=1
-
-.control
-tran 1n 10n
-let vb_v = v(b)[0]
-echo "figure vb_v = $&vb_v"
-.endc
-.end
