@@ -16,7 +16,7 @@ option temp=@TEMP
 * KLU runs the transient about a fifth faster than the default solver
 option klu
 save vdd#branch
-tran 2n 6u
+tran 2n 6u 0 10n
 meas tran iavg avg vdd#branch from=5u to=6u
 let idd_ma = -1000*iavg
 echo "figure idd_ma = $&idd_ma"

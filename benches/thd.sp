@@ -13,9 +13,6 @@ rsn sn in3n 1k
 set num_threads=1
 * @trim-bisect (v(out1p)-v(out1n))/(v(in3p)-v(in3n))
 
-* KLU runs the transient about a fifth faster than the default solver
-option klu
-
 * settle 2 us, then ten periods for the Fourier analysis
 save out1p out1n
 tran 1n 3u 2u

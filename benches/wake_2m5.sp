@@ -23,7 +23,7 @@ option temp=@TEMP
 * KLU runs the transient about a fifth faster than the default solver
 option klu
 save wake vdd xdut.det xdut.rep xdut.n4p xdut.n4n
-tran 2n 18.5u
+tran 2n 18.5u 0 10n
 let flag = v(wake)/(v(vdd) + 1e-3)
 let quietmargin = 1000*(v(xdut.rep) - v(xdut.det))
 

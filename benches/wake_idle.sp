@@ -18,7 +18,7 @@ option temp=@TEMP
 * KLU runs the transient about a fifth faster than the default solver
 option klu
 save wake vdd xdut.det xdut.rep
-tran 2n 9u
+tran 2n 9u 0 10n
 let flag = v(wake)/(v(vdd) + 1e-3)
 let quietmargin = 1000*(v(xdut.rep) - v(xdut.det))
 meas tran flag_max max flag from=4.01u to=9u

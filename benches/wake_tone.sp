@@ -23,12 +23,15 @@ option temp=@TEMP
 * KLU runs the transient about a fifth faster than the default solver
 option klu
 save wake vdd xdut.det xdut.rep
-tran 2n 15u
+tran 2n 12u
 let flag = v(wake)/(v(vdd) + 1e-3)
 let detmargin = 1000*(v(xdut.det) - v(xdut.rep))
 
 * delay from the tone's start
-meas tran tflag when flag=0.5 rise=1 from=4u
+* A flag that never rises within the tone reads as the tone's whole length, 4 us, a bound that
+* fails the row, so the run's other figures are still printed.
+let tflag = 8e-6
+meas tran tflag when flag=0.5 rise=1 from=4u to=8u
 let t_assert_us = (tflag - 4e-6)*1e6
 echo "figure t_assert_us = $&t_assert_us"
 
@@ -42,7 +45,9 @@ meas tran freturn find flag at=7.8u
 echo "figure flag_return_frac = $&freturn"
 
 * flag stays low after the tone ends and a 2 us clear
-meas tran fafter max flag from=10.01u to=15u
+* About four detector time constants: a comparator still high at the release would set the
+* flag at once, and with no signal nothing sets it later.
+meas tran fafter max flag from=10.01u to=12u
 echo "figure flag_after_tone_frac = $&fafter"
 .endc
 .end
