@@ -18,17 +18,14 @@
 .nodeset v(cm1)={vsup-0.58} v(cm2)={vsup-0.58} v(cm3)={vsup-0.58} v(cm4)={vsup-0.58}
 .ends state
 
-* Running state of the rest of the receiver, its flag clear
+* Running state of the post-amplifier and the detectors
 
-* Whole-receiver testbenches only. From these the trim search's operating points converge in
-* Newton's first steps (0.3 s against 3.4 s by source stepping at tt). The core's testbenches go
-* without, because at ss, 105 C and 1.08 V their corner analyses then found no operating point.
-.subckt receiver_state in3p in3n vcm3 vg g1p g1n s1 s2 s3 d1p d1n d2p d2n d3p d3n vb pap pan
-+ refp refn det det_a1 det_a2 det_src det_tail rep rep_a1 rep_a2 rep_src rep_tail
-+ sidea sideb swing drive cmp qint qint_b wake
-
-* input coupling at its bias
-.nodeset v(in3p)={0.64*vsup} v(in3n)={0.64*vsup} v(vcm3)={0.64*vsup}
+* From these and the core's set the trim search's operating points converge in Newton's first
+* steps (0.3 s against 3.4 s by source stepping at tt). Only testbenches whose analyses all run at
+* the trim point, or start from a supply ramp, use it: with it, the core's analyses at ss, 105 C
+* and 1.08 V found no operating point.
+.subckt chain_state vg g1p g1n s1 s2 s3 d1p d1n d2p d2n d3p d3n vb pap pan refp refn
++ det det_a1 det_a2 det_src det_tail rep rep_a1 rep_a2 rep_src rep_tail
 
 * post-amplifier, its loads following the supply
 .nodeset v(vg)={vsup-0.41} v(g1p)={vsup-0.41} v(g1n)={vsup-0.41} v(s1)=0.33 v(s2)=0.38 v(s3)=0.37
@@ -40,8 +37,12 @@
 * detector and replica
 .nodeset v(det)=0.59 v(det_a1)=0.59 v(det_a2)=0.59 v(det_src)=0.59 v(det_tail)=0.05
 .nodeset v(rep)=0.63 v(rep_a1)=0.63 v(rep_a2)=0.63 v(rep_src)=0.63 v(rep_tail)=0.05
+.ends chain_state
 
-* comparator low, flag latch clear
+* Running state of the input coupling, the comparator and the flag, which is clear
+
+.subckt flag_state in3p in3n vcm3 sidea sideb swing drive cmp qint qint_b wake
+.nodeset v(in3p)={0.64*vsup} v(in3n)={0.64*vsup} v(vcm3)={0.64*vsup}
 .nodeset v(sidea)={vsup-0.05} v(sideb)=0.66 v(swing)=0 v(drive)={vsup} v(cmp)=0
 .nodeset v(qint)=0 v(qint_b)={vsup} v(wake)=0
-.ends receiver_state
+.ends flag_state

@@ -33,9 +33,9 @@ xstate xdut.xbias.kick xdut.xbias.run xdut.xbias.sense xdut.xbias.pg_f xdut.xbia
 + xdut.xbias.top_u xdut.xbias.foot_u xdut.xbias.d2_u xdut.xbias.vbc_u xdut.xbias.sb_u
 + xdut.out1p xdut.out1n xdut.out2p xdut.out2n xdut.xbq.n3p xdut.xbq.n3n xdut.n4p xdut.n4n
 + xdut.cm1 xdut.cm2 xdut.cm3 xdut.cm4 state
-xrest xdut.in3p xdut.in3n xdut.vcm3 xdut.xpa.vg xdut.xpa.g1p xdut.xpa.g1n xdut.xpa.s1
-+ xdut.xpa.s2 xdut.xpa.s3 xdut.xpa.d1p xdut.xpa.d1n xdut.xpa.d2p xdut.xpa.d2n xdut.xpa.d3p xdut.xpa.d3n xdut.xpa.vb xdut.pap xdut.pan
+xchain xdut.xpa.vg xdut.xpa.g1p xdut.xpa.g1n xdut.xpa.s1 xdut.xpa.s2 xdut.xpa.s3 xdut.xpa.d1p
++ xdut.xpa.d1n xdut.xpa.d2p xdut.xpa.d2n xdut.xpa.d3p xdut.xpa.d3n xdut.xpa.vb xdut.pap xdut.pan
 + xdut.refp xdut.refn xdut.det xdut.xdet.a1 xdut.xdet.a2 xdut.xdet.src xdut.xdet.tailmid
-+ xdut.rep xdut.xrep.a1 xdut.xrep.a2 xdut.xrep.src xdut.xrep.tailmid xdut.xcmp.sidea
-+ xdut.xcmp.sideb xdut.xcmp.swing xdut.xcmp.drive xdut.cmp xdut.xflag.xflag.qint
-+ xdut.xflag.xflag.qint_b wake receiver_state
++ xdut.rep xdut.xrep.a1 xdut.xrep.a2 xdut.xrep.src xdut.xrep.tailmid chain_state
+xflagstate xdut.in3p xdut.in3n xdut.vcm3 xdut.xcmp.sidea xdut.xcmp.sideb xdut.xcmp.swing
++ xdut.xcmp.drive xdut.cmp xdut.xflag.xflag.qint xdut.xflag.xflag.qint_b wake flag_state

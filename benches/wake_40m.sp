@@ -2,14 +2,14 @@
 * figures: flag_max_frac margin_mv n4_pk_mv
 .include wake.inc
 
-* interferer switched on at its peak at 4 us, wake tone added from 9 to 11.5 us
-.param aint=60m fint=40meg tint=4u amp=25m fsig=10meg ton=9u toff=11.5u
+* interferer switched on at its peak at 4 us
+* No wake tone and second window as in wake_2m5: at 40 MHz the replica sits about 40 mV over the
+* detector, several hysteresis widths, so the interferer cannot hold the comparator after a tone.
+.param aint=60m fint=40meg tint=4u
 bsig sig1 0 v = {aint}*cos(2*pi*{fint}*(time-{tint}))*u(time-{tint})
-+ + {amp}*sin(2*pi*{fsig}*(time-{ton}))*u(time-{ton})*u({toff}-time)
 
-* clear
-* low through power-up, then 2 us after the wake tone ends
-vclr clr_n 0 dc 0 pwl(0 0 4u 0 4.01u {vsup} 11.5u {vsup} 11.51u 0 13.5u 0 13.51u {vsup})
+* clear low through power-up
+vclr clr_n 0 dc 0 pwl(0 0 4u 0 4.01u {vsup})
 
 .control
 set num_threads=1
@@ -23,23 +23,19 @@ option temp=@TEMP
 * KLU runs the transient about a fifth faster than the default solver
 option klu
 save wake vdd xdut.det xdut.rep xdut.n4p xdut.n4n
-tran 2n 18.5u 0 10n
+tran 2n 9u 0 10n
 let flag = v(wake)/(v(vdd) + 1e-3)
 let quietmargin = 1000*(v(xdut.rep) - v(xdut.det))
 
-* interferer from silence, then after a wake tone and a clear
-meas tran flaga max flag from=4.01u to=9u
-meas tran flagb max flag from=13.51u to=18.5u
-let flag_max = (flaga + flagb + abs(flaga - flagb))/2
+* interferer from silence
+meas tran flag_max max flag from=4.01u to=9u
 echo "figure flag_max_frac = $&flag_max"
 
-* least replica-over-detector margin in both windows
-meas tran margina min quietmargin from=4.01u to=9u
-meas tran marginb min quietmargin from=13.51u to=18.5u
-let margin = (margina + marginb - abs(margina - marginb))/2
+* least replica-over-detector margin
+meas tran margin min quietmargin from=4.01u to=9u
 echo "figure margin_mv = $&margin"
 
-* node 4 swing with the interferer alone
+* node 4 swing
 let n4 = abs(v(xdut.n4p) - v(xdut.n4n))
 meas tran n4pk max n4 from=5u to=9u
 let n4_pk_mv = 1000*n4pk

@@ -1,168 +1,99 @@
 Testbench speed
 ===============
 
-A whole-receiver transient costs about 9 ms a time step on this circuit, and 11 ms on a loaded
-machine, so the cost of a wake testbench is its number of time steps plus its trim search. The
-sign-off runs every wake testbench at four corners and on mismatch samples, and the whole CI must
-stay within 150 CPU-minutes.
+The sign-off runs the whole receiver in 73 transients (four corners and the mismatch samples of
+wake_tone, wake_2m5 and wake_idle, the four corners of wake_40m, and idd), the trim testbench at
+16 points, and the rest of the testbenches at four corners. CI must stay within 150 CPU-minutes.
+A whole-receiver transient costs 9 to 14 ms a time step, depending on the machine's load, so a
+wake testbench costs its time steps plus the operating points of its trim search.
 
-Wake testbenches
+What was changed
 ----------------
 
-wake_tone, wake_2m5 and wake_40m start their transient from the operating point at the corner's
-supply, with clr_n low at time zero. The latch is then clear and the coupling capacitors sit on
-vcm3 from the start, so the 1 us supply ramp and the 3 us of clear that followed it are gone. Every
-event and window moved 3.8 us earlier and kept its length: the tone starts 0.2 us after the
-operating point, the quiet windows stay 5 us, the clears stay 0.2 us and 2 us, and the settled
-margin is still averaged from 3 us into the tone. The step limit is the 2 ns of ``tran 2n``, with
-no tmax.
+==========================================  ==============================================
+Change                                      Testbenches
+==========================================  ==============================================
+Trim search on the sign of the phase at     every testbench that needs the code
+10 MHz, one AC point a code, with a sweep
+at the two codes that bracket 10 MHz
+16-code sweep moved to its own testbench    trim, steps (the corners alone)
+(``steps``)
+Gmin stepping skipped (``gminsteps=0`` in   every configuration
+the spice options)
+Running state of the post-amplifier,        wake_*, idd, steps
+detectors, comparator and flag as
+nodesets (``benches/state.inc``)
+Step limit 2 ns in place of 1 ns            wake_tone
+ngspice's own step control, at most 10 ns   wake_2m5, wake_40m, wake_idle, idd
+KLU solver for the transient                wake_*, idd
+Last window 2 us in place of 5 us           wake_tone (quiet_after_clear)
+Wake tone and second window dropped         wake_40m
+==========================================  ==============================================
 
-wake_idle keeps its 1 us supply ramp and its clear to 4 us, because it is the testbench that
-proves power-up.
+Each operating point at the trim point (1.2 V, 27 C) failed in Newton's direct iteration and then
+in dynamic and true gmin stepping before source stepping found it, about 13 s at tt. Skipping gmin
+stepping gives the same node voltages in about 3 s. With the running state of the post-amplifier,
+detectors, comparator and flag added to the bias cores' and the filter's nodesets, the whole
+receiver's operating point at the trim point converges in Newton's first steps (0.3 s). The core's
+testbenches (trim, cp100f, thd, noise, cmfb) keep the shorter set, because with the longer one
+their own analyses at ss, 105 C and 1.08 V found no operating point.
 
-=========  ================================  ===============================
-Testbench  Events from the operating point   Windows
-=========  ================================  ===============================
-wake_tone  tone 0.2 to 4.2 us, clr_n low to  delay from 0.2 us, margin 3.2 to
-           0.21 us, 2.71 to 2.91 us and      4.1 us, flag return at 4.0 us,
-           4.21 to 6.21 us                   flag after tone 6.21 to 11.2 us
-wake_2m5   interferer from 0.2 us, tone 5.2  0.21 to 5.2 us and 9.71 to
-           to 7.7 us, clr_n low to 0.21 us   14.7 us
-           and 7.71 to 9.71 us
-wake_40m   as wake_2m5, 40 MHz interferer    as wake_2m5, node 4 peak 1.2 to
-                                             5.2 us
-=========  ================================  ===============================
+The wake testbenches still start from the 1 us supply ramp and the 3 us clear. A start from the
+converged operating point with the flag held clear was built and dropped, because the receiver's
+operating point does not converge at ss_cold (``doc/failures/wake-start-ss-cold.rst``). KLU
+stays out of thd, because with it ngspice's transient fallback for the core's operating point at
+ss_cold stopped on a time step.
 
-Start from the operating point
-------------------------------
+wake_40m no longer adds a wake tone and watches a second window after the clear. The case it
+repeated from wake_2m5 (an interferer holding the comparator after a tone) needs the interferer's
+envelope within a hysteresis width of the trip, and at 40 MHz the replica stays about 40 mV over
+the detector at every corner, against about 5 mV of hysteresis. wake_2m5 keeps both windows.
 
-When an operating point fails, ngspice 45 falls back to a transient of its own from zero without
-an error. It prints ``Note: Transient op started`` and then ``Note: Transient op finished
-successfully`` (or ``Error: Transient op failed``), after ``Warning: source stepping failed``. A
-transient started from that point can leave latches metastable. A deck that starts from its
-operating point therefore carries the line ``* start: op``, and ``benches/bench.tcl`` then marks
-the log just before the deck's one ``tran`` line and fails the run if the lines between that mark
-and the initial transient solution show the fallback, or if either is missing. ngspice runs with
-its stdout line-buffered so that its notes on stderr stay in order. The trim search's own operating
-points may still fall back (codes 7 and 11 do on the ss process), because an AC sweep does not
-depend on the state of a latch.
-
-Each testbench also prints two figures of its starting point, each with a row in the sign-off
-configuration:
-
-================  ===========================================  ==========
-Figure            Meaning                                      Limit
-================  ===========================================  ==========
-start_idd_ma      supply current at time zero (mA)             at least 1
-start_cm_mv       largest common-mode error of nodes 1 to 4    at most 25
-                  against vcm at time zero, absolute (mV)
-================  ===========================================  ==========
-
-The current is 1.87 mA at tt and 2.41 mA at ss_hot. With both bias cores held off (their mirror
-gates tied to vdd, vbn_f and vbn_u to ground, an operating point at tt) the receiver draws 0.16 mA,
-the ties' own current included, so the floor of 1 mA separates the two.
-
-Where the time goes
+Where the time went
 -------------------
 
-The split below comes from ``rusage all`` after each analysis in a copy of wake_tone's control
-block, at tt, ``signoff sim signoff/devrez.toml wake_tone --corner tt --samples 0 -j 1``, on a
-machine shared with two other simulations. Before is commit faedddc. After is the deck of commit
-81c64a8 and of commit efc11d6, which skips gmin stepping for the transient's operating point.
+One wake_tone run at tt with ``rusage all`` after each analysis, before the changes (commit
+faedddc, two simulations side by side):
 
-=====================================  ================  ===============  ===============
-Part of the wake_tone run at tt        faedddc           81c64a8          efc11d6
-=====================================  ================  ===============  ===============
-netlist loading                        1.8 s             1.3 s            1.7 s
-trim search, four codes by bisection   75.3 s            78.8 s           63.4 s
-transient operating point              0.3 s             14.3 s           2.9 s
-transient                              170.6 s, 15,254   66.5 s, 5,953    59.5 s, 5,953
-                                       steps             steps            steps
-whole ngspice run                      249.0 s           160.8 s          127.6 s
-=====================================  ================  ===============  ===============
+=====================================  ==============================
+Part                                   CPU time
+=====================================  ==============================
+netlist loading                        1.8 s
+trim search, four codes by bisection   75.3 s
+transient, 15,254 steps at 1 ns        170.6 s
+whole ngspice run                      249.0 s
+=====================================  ==============================
 
-The trim search is the same in all three runs, so its spread of 63 to 79 s is the machine's load.
-
-The transient operating point is now the full operating point at the corner's supply. As in the
-trim search, Newton and gmin stepping fail on it and source stepping converges. Gmin stepping
-alone took about 10 s of each such operating point, so the transient skips it (``option
-gminsteps=0``). From a nodeset on every node the same point converges in four Newton iterations,
-but a short nodeset that does so at tt sent the ss corner back to source stepping, so the include
-keeps the bias cores' nodesets alone. The trim search still steps gmin first at every code.
+One trim testbench run at tt, search on the phase without the gmin change (commit 78be12d): the
+four phase points took 12.8 to 14.7 s each, the two bracket sweeps 13.1 and 12.8 s, the trimmed
+401-point response 12.1 s, and an operating point alone 14.1 s. The operating points take all of
+it, and the AC points almost nothing.
 
 Before and after
 ----------------
 
-Every run is ``signoff sim signoff/devrez.toml BENCH --corner CORNER --samples 0 -j 1`` on the
-schematic with the extracted gyrator core. Before is commit faedddc, run with other benches side by
-side. After is commit efc11d6, two runs side by side. Steps are the transient's accepted time
-points.
+Before is commit 507dc6e with the present limits (``signoff sim signoff/devrez.toml BENCH --corner
+tt,ss_hot --samples 0``, the trim testbench with ``--at`` at each corner's own supply and
+temperature), run with up to six other simulations side by side. After is the sign-off run of
+commit RUNCOMMIT at the same corners. Both are the schematic around the extracted gyrator core.
+Times are ngspice's wall time as the runner prints it, on differently loaded machines, so they are
+a guide only.
 
-=========  ======  ====================  ==========  ==========
-Testbench  Corner  Figure                Before      After
-=========  ======  ====================  ==========  ==========
-wake_tone  tt      t_assert_us           0.5641      0.5665
-wake_tone  tt      margin_mv             46.245      45.840
-wake_tone  tt      flag_return_frac      0.99917     0.99917
-wake_tone  tt      flag_after_tone_frac  6.43e-8     6.43e-8
-wake_tone  tt      start_idd_ma                      1.874
-wake_tone  tt      start_cm_mv                       2.49
-wake_tone  tt      steps                 15,254      5,953
-wake_tone  tt      ngspice time (s)      353.3       111.6
-wake_tone  ss_hot  t_assert_us           none        none
-wake_tone  ss_hot  margin_mv             -12.24      -13.58
-wake_tone  ss_hot  flag_return_frac      2.33e-7     2.33e-7
-wake_tone  ss_hot  flag_after_tone_frac  2.33e-7     2.33e-7
-wake_tone  ss_hot  start_idd_ma                      2.412
-wake_tone  ss_hot  start_cm_mv                       146.7
-wake_tone  ss_hot  steps                 15,105      5,714
-wake_tone  ss_hot  ngspice time (s)      352.6       121.0
-wake_2m5   tt      flag_max_frac         6.43e-8     6.43e-8
-wake_2m5   tt      margin_mv             30.741      30.726
-wake_2m5   tt      start_idd_ma                      1.874
-wake_2m5   tt      start_cm_mv                       2.49
-wake_2m5   tt      steps                 9,716       7,803
-wake_2m5   tt      ngspice time (s)      274.6       134.9
-wake_2m5   ss_hot  flag_max_frac         1.0002      1.0003
-wake_2m5   ss_hot  margin_mv             -15.617     -15.585
-wake_2m5   ss_hot  start_idd_ma                      2.412
-wake_2m5   ss_hot  start_cm_mv                       146.7
-wake_2m5   ss_hot  steps                 9,473       7,581
-wake_2m5   ss_hot  ngspice time (s)      208.5       153.2
-wake_40m   tt      flag_max_frac         6.43e-8     6.43e-8
-wake_40m   tt      margin_mv             42.740      42.740
-wake_40m   tt      n4_pk_mv              68.10       68.10
-wake_40m   tt      start_idd_ma                      1.874
-wake_40m   tt      start_cm_mv                       2.49
-wake_40m   tt      steps                 18,832      16,918
-wake_40m   tt      ngspice time (s)      384.5       261.4
-wake_40m   ss_hot  flag_max_frac         2.33e-7     2.33e-7
-wake_40m   ss_hot  margin_mv             27.904      27.897
-wake_40m   ss_hot  n4_pk_mv              100.55      100.49
-wake_40m   ss_hot  start_idd_ma                      2.412
-wake_40m   ss_hot  start_cm_mv                       146.7
-wake_40m   ss_hot  steps                 18,710      16,796
-wake_40m   ss_hot  ngspice time (s)      410.0       325.7
-=========  ======  ====================  ==========  ==========
+TABLE_BEFORE_AFTER
 
-The times of the two columns come from differently loaded machines, so the steps are the fairer
-measure. Run beside one other simulation, wake_tone's before deck took 249.0 s at tt (with
-``rusage`` lines, see above).
+At ss_hot the core collapses and its common-mode loops swing at about 0.8 MHz, so the figures
+there depend on where a start lands. The trim testbench's node common modes at ss_hot came out
+of another operating point than before (node 1 -15 mV against -294 mV, node 3 147 mV against
+156 mV): the skipped gmin stepping and the one set of nodesets each lead ngspice to it, with f0,
+Qp and the gain unchanged. Both miss the row. The cp100f testbench finds no operating point for
+its loaded sweep at ss_hot, before and after. Before, wake_tone at ss_hot printed no delay and
+the run was void; it now prints the tone's length, 4 us, as a bound that fails the row.
 
-wake_tone gains most, because its 1 ns step limit is gone as well as 3.8 us of its run. wake_2m5
-keeps its 2 ns steps and gains the 3.8 us alone. wake_40m gains least, because the 40 MHz
-interferer holds its steps near 0.9 ns over the whole run, not the step limit. The trim search is
-now the larger part of every wake run at tt.
+wake_tone's delay moved by 2.4 ns and its margin by 0.4 mV at tt, from the 1 ns to the 2 ns step
+limit. Under ngspice's own step control the margin moved by 1.25 mV (45.00 mV, with a limit of
+5 or 10 ns alike), so wake_tone keeps the 2 ns limit. The other wake testbenches gave the same
+figures at 2 ns and under ngspice's control, within 0.01 mV, and wake_40m's figures come from its
+one remaining window.
 
-At ss_cold the operating point does not converge, so the three testbenches stop there. The
-starting point is the cause, as the failure note on the wake testbenches at ss_cold describes.
-
-At tt every figure stays within its noise. The delay moves by 2.4 ns and the margin by 0.4 mV in
-wake_tone, and the quiet margins by less than 0.02 mV.
-
-At ss_hot the core does not settle. Node 1's and node 2's common modes swing by about 0.57 V
-peak to peak at 0.8 MHz in both the ramp run and the run from the operating point, and the
-operating point itself is an unstable balance with node 3 147 mV off vcm (start_cm_mv). The
-detector's 0.9 us margin average then depends on where the window falls in that cycle: in the
-ramp run the same average, moved in steps of 0.1 us from 6.0 to 7.0 us, spans -11.7 to -13.6 mV.
-The margins at ss_hot therefore move with the start, and start_cm_mv fails there, as it should.
+The comparator's edge did not stop ngspice at the 2 ns limit at ff_hot (0.599 us, 25.6 mV), and
+the stop of ``doc/failures/wake-tone-timestep.rst`` did not come back.
