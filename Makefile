@@ -55,8 +55,9 @@ threshold-mc: setup
 CROSSINGS := gmcell postamp detector comparator bias_trim trim steps cmfb threshold
 CROSSING_BLOCKS := ss_passive_low,ff_passive_high,ff_cold_high
 CROSSING_ENDS := tt_hot_low,tt_cold_high,ss_hot_low,ss_cold_high,ff_hot_low,ff_cold_high
+# A testbench that fails at a crossing is recorded, and the whole receiver's runs still follow.
 crossings: setup build/layout/gyrator.gds build/logic/wake_flag.sp
-	$(SIGNOFF) sim benches/crossings.toml $(CROSSINGS) --corner $(CROSSING_BLOCKS) \
+	-$(SIGNOFF) sim benches/crossings.toml $(CROSSINGS) --corner $(CROSSING_BLOCKS) \
 		--out build/crossings/blocks
 	$(SIGNOFF) sim benches/crossings.toml wake_tone wake_2m5 --corner $(CROSSING_ENDS) --samples 0 \
 		--out build/crossings/wake
@@ -193,3 +194,21 @@ delay-sweep: setup model-layout
 	$(SIGNOFF) sim benches/model.toml delay --corner tt -j 2 --out build/model/delay-run
 	cp build/model/delay-run/spec/delay/tt/delay.csv build/model/delay.csv
 	cat build/model/delay.csv
+
+.PHONY: results
+
+# Print the tables of results from the last sign-off runs, for the README (FORMAT=rst for the datasheet)
+FORMAT ?= markdown
+RESULTS := tclsh doc/results.tcl
+DEVREZ_RUN := --limits signoff/devrez.limits.toml --limits signoff/devrez.toml \
+	--values build/signoff/devrez/spec/values.csv --report build/signoff/devrez/report.json --format $(FORMAT)
+GYRATOR_RUN := --limits signoff/gyrator.limits.toml --values build/signoff/gyrator/spec/values.csv \
+	--report build/signoff/gyrator/report.json --format $(FORMAT)
+results:
+	@$(RESULTS) corners $(DEVREZ_RUN) --rows f0_untrimmed,f0_shift_100f,thd,thd_stretch,noise,wake_assert_typ,wake_assert,wake_assert_mc,wake_assert_mc_ends,quiet_2m5,quiet_2m5_mc,quiet_2m5_mc_ends,quiet_40m,quiet_idle,quiet_idle_mc,idd,cmfb_pm,bias_startup,model_f0,logic_bench,logic_reset,flow_slack_slow,flow_slack_fast,flow_violations
+	@echo
+	@$(RESULTS) points $(DEVREZ_RUN) --rows f0,qp,gain_f0,trim_drift,node1_cm,node2_cm,node3_cm,node4_cm
+	@echo
+	@$(RESULTS) corners $(DEVREZ_RUN) --rows trim_step,trim_rising,trip_high,trip_low,trip_low_over_interferer,wake_tone_margin,wake_2m5_margin,wake_40m_margin,wake_idle_margin,flag_return,quiet_after_clear
+	@echo
+	@$(RESULTS) corners $(GYRATOR_RUN) --rows node4_resonance,node4_cap

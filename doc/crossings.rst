@@ -1,82 +1,84 @@
 Crossings of the operating ranges
 =================================
 
-The sign-off corners pair slow with cold and low supply, and fast with hot and high supply. The
-specification's ranges also allow the crossings below, which ``make crossings`` runs once, outside
-CI, with every block testbench and the trim and common-mode testbenches of the core. wake_2m5 runs
-at the fast, hot, low-supply crossing, where the 2.5 MHz interferer comes closest to the lower
-trip. The corners are defined in ``benches/crossings.toml``.
+The sign-off runs four corners (tt, ss_cold, ss_hot, ff_hot) and f0 and Qp at the four supply and
+temperature ends of each process. ``make crossings`` runs what the sign-off leaves out, once,
+outside CI: the block testbenches with the passives against the transistors and at fast and cold,
+and the whole receiver (wake_tone and wake_2m5) at the hot, low-supply and the cold, high-supply
+end of each process. The corners are defined in ``benches/crossings.toml``.
 
-==================  =======  ======  ======  ==============
-Crossing            Process  Supply  Temp.   rppd and MIM
-==================  =======  ======  ======  ==============
-ss_cold_high        ss       1.32 V  -40 C   wcs
-ff_hot_low          ff       1.08 V  105 C   bcs
-ss_passive_low      ss       1.08 V  -40 C   bcs
-ff_passive_high     ff       1.32 V  105 C   wcs
-==================  =======  ======  ======  ==============
+================  =======  ======  ======  ==============  ==================================
+Crossing          Process  Supply  Temp.   rppd and MIM    Testbenches
+================  =======  ======  ======  ==============  ==================================
+ss_passive_low    ss       1.08 V  -40 C   bcs             blocks
+ff_passive_high   ff       1.32 V  105 C   wcs             blocks
+ff_cold_high      ff       1.32 V  -40 C   bcs             blocks, wake_tone, wake_2m5
+tt_hot_low        tt       1.08 V  105 C   typical         wake_tone, wake_2m5
+tt_cold_high      tt       1.32 V  -40 C   typical         wake_tone, wake_2m5
+ss_hot_low        ss       1.08 V  105 C   wcs             wake_tone, wake_2m5
+ss_cold_high      ss       1.32 V  -40 C   wcs             wake_tone, wake_2m5
+ff_hot_low        ff       1.08 V  105 C   bcs             wake_tone, wake_2m5
+================  =======  ======  ======  ==============  ==================================
 
-Every figure below comes from the schematic. The block testbenches of the core (gmcell, trim and
-cmfb) ran in ``make crossings`` on commit ab90660, with node 4's smaller devices and node 2's
-slower common-mode amplifier. The post-amplifier, detector, comparator, bias_trim and threshold
-testbenches and wake_2m5 ran again on commit 243f888, after the untrimmed bias twin grew, with
-``signoff sim benches/crossings.toml``. The twin feeds none of the core's testbenches.
+Every figure below comes from ``make crossings`` on commit 3036e2c, with the gyrator core
+extracted from its drawn layout and every other block as schematic, as in the sign-off.
 
-Results
--------
+Blocks
+------
 
-===================================  ============  ==========  ==============  ===============
-Figure                               ss_cold_high  ff_hot_low  ss_passive_low  ff_passive_high
-===================================  ============  ==========  ==============  ===============
-trim: f0 after trim (MHz)            **10.57**     **9.35**    9.73            9.52
-trim: drift from trim point (%)      **+4.4**      **-8.0**    -2.4            **-3.7**
-trim: code                           14            3           4               12
-trim: Qp                             2.04          **1.63**    2.02            **1.66**
-trim: gain at f0                     1.06          0.88        1.05            0.88
-trim: least step (%)                 3.74          3.53        2.90            3.68
-trim: worst node common mode (mV)    2.8           -10.1       2.9             -6.9
-cmfb: least phase margin (deg)       49.1          72.5        52.7            63.7
-gmcell: A0                           141           22          105             42
-gmcell: common-mode error (mV)       2.4           -14.8       2.0             1.0
-bias_trim: low and high ratio        0.73, 1.32    0.74, 1.27  0.72, 1.33      0.74, 1.30
-postamp: gain at 10 MHz (dB)         27.5          23.8        25.2            26.7
-postamp: 40 MHz rejection (dB)       12.2          7.3         7.3             12.0
-comparator: hysteresis (mV)          5.0 to 7.1    2.2 to 7.7  3.8 to 6.0      6.6 to 9.3
-threshold: upper trip (mV)           13.1          15.1        13.5            13.4
-threshold: lower trip (mV)           11.8          13.1        12.0            11.8
-threshold: lower trip over
-interferer (dB)                      5.3           9.2         8.8             5.2
-===================================  ============  ==========  ==============  ===============
+==========================================  ==============  ===============  ============
+Figure                                      ss_passive_low  ff_passive_high  ff_cold_high
+==========================================  ==============  ===============  ============
+trim: f0 after trim (MHz)                   **no value**    9.51             **10.61**
+trim: code                                                  12               3
+trim: Qp                                                    **1.66**         2.05
+trim: drift from trim point (%)                             **-3.7**         **+4.5**
+trim: gain at f0                                            0.89             1.09
+trim: worst node common mode (mV)                           -6.9             2.6
+steps: largest and least step (%)           3.95, 2.91      3.79, 3.68       3.81, 3.54
+cmfb: least phase margin (deg)              **no value**    62.7             47.7
+gmcell: A0                                  105             **42**           125
+bias_trim: low and high ratio               0.72, 1.33      0.74, 1.30       0.74, 1.32
+postamp: gain at 10 MHz (dB)                25.2            26.7             27.8
+comparator: hysteresis (mV)                 3.8 to 6.0      6.6 to 9.3       5.6 to 7.4
+threshold: upper and lower trip (mV)        13.5, 12.0      13.4, 11.8       12.4, 11.1
+threshold: lower trip over interferer (dB)  8.8             5.2              8.1
+==========================================  ==============  ===============  ============
 
-wake_2m5 at ff_hot_low keeps the flag at 8.8e-6 of the supply with the replica 20.8 mV over the
-detector, code 3.
+Whole receiver
+--------------
 
-Figures in bold miss the limit that applies at the sign-off corners. The threshold chain holds its
-trip window at every crossing. The cmfb testbench printed 428 degrees for node 4's loop at
-ss_passive_low, a phase that was not wrapped; the least margin there is node 1's.
+==============================  ===========  ============  ==========  ============  ==========  ============
+Figure                          tt_hot_low   tt_cold_high  ss_hot_low  ss_cold_high  ff_hot_low  ff_cold_high
+==============================  ===========  ============  ==========  ============  ==========  ============
+code                            8            8             14          14            3           3
+wake delay, 25 mV tone (us)     1.20         0.58          **4**       0.73          0.64        0.49
+detector over replica (mV)      18.7         49.5          **-12.4**   40.8          17.0        51.2
+flag back after a clear         0.999        0.999         **2e-7**    0.999         0.999       0.999
+flag after the tone and clear   2e-6         2e-8          2e-7        5e-9          9e-6        7e-8
+flag with 2.5 MHz               2e-6         2e-8          **1.0**     5e-9          9e-6        FFCH_FLAG
+replica over detector (mV)      21.0         41.2          **-15.0**   39.5          20.5        FFCH_MARGIN
+==============================  ===========  ============  ==========  ============  ==========  ============
+
+A figure in bold misses the limit that applies at the sign-off corners. A delay of 4 us is the
+tone's whole length: the flag did not rise.
 
 Misses
 ------
 
-The trimmed f0 misses at two crossings, by 0.07 MHz at ss_cold_high and 0.15 MHz at ff_hot_low,
-and the drift from the trim point is over its 2.8 % budget at three. The bias core no longer moves
-with the supply (doc/failures/bias-supply-sensitivity.rst, attempt 3). What remains is the gm
-cells' own supply and temperature terms, which partly cancel at the sign-off corners, where the
-cold corner has the low supply, and add at the crossings. Qp falls to 1.63 at ff_hot_low and 1.66
-at ff_passive_high, because the gm cell's A0 falls to 22 and 42 there, under the 50 the porting
-note assumes (doc/failures/gmcell-a0-fast-hot.rst).
+ss_hot_low is the sign-off's ss_hot corner, where the core collapses, and its figures equal the
+sign-off's. At tt_hot_low the receiver still wakes, but its delay doubles to 1.20 us and the
+detector sits only 18.7 mV over the replica, because f0 has drifted to 8.83 MHz and Qp to 1.60.
+The trimmed f0 at ff_cold_high and its drift repeat what the sign-off's twelve points show.
 
-Node 2's common-mode loop had 44.0 degrees at ss_cold_high in the run of commit 52a6254. Its
-amplifier now has narrower sense pairs and a larger integrating capacitor, and the loop has 49.1
-degrees there (doc/failures/cmfb-margin-nodes-1-2.rst).
+At ss_passive_low the trim and cmfb testbenches give no value. After the search, whose operating
+points at 1.2 V and 27 C converge, the core's operating point at -40 C and 1.08 V is found neither
+by source stepping nor by ngspice's transient fallback, which stops on a time step at the trimmed
+bias core's top node (xbias.f0). The same testbenches ran there on commit ab90660, before the
+search on the phase, the one set of nodesets and the skipped gmin stepping. The earlier nodeset
+values and ngspice's full stepping sequence, each tried alone, did not bring it back. It is the same
+failure as the whole receiver's operating point at ss_cold (``doc/failures/wake-start-ss-cold.rst``)
+and stands in ``signoff/pending``.
 
-At ss_passive_low the trim testbench first read the same f0, 14.467 MHz, at codes 14 and 15 at
-1.2 V and 27 C, so its least step came out at zero. The operating point of code 15 had not
-converged there, and the search measured code 14's plot again. The search now fails with the code
-named in such a case (doc/failures/trim-search-stale-measure.rst), and the testbenches of the core
-start from the bias cores' running state, with which code 15 converges there
-(doc/failures/trim-search-operating-point.rst).
-
-The earlier run of these crossings, on the bias core without its cascode, gave f0 of 11.25 MHz at
-ss_cold_high, 8.60 MHz at ff_hot_low and 9.40 MHz at ff_passive_high (drift +12.0, -13.5, -5.2
-and -4.7 %), and 44.7 degrees at ss_cold_high.
+The gm cell's A0 is 42 at ff_passive_high, under the 50 that the porting note assumes, and Qp
+falls to 1.66 there (``doc/failures/gmcell-a0-fast-hot.rst``).

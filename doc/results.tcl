@@ -211,7 +211,12 @@ proc results::corner_table {rows values status names} {
             incr found [llength $numbers]
             lappend cells [cell $numbers]
         }
-        set verdict [verdict $status $name]
+        set row [dict get $rows $name]
+        if {![dict exists $status $name] && [dict exists $row stretch] && [dict get $row stretch] eq "true"} {
+            set verdict "stretch, gates nothing"
+        } else {
+            set verdict [verdict $status $name]
+        }
         if {$found == 0 && $verdict ne "no value"} {
             error "results: the run has no value for row $name"
         }
@@ -279,17 +284,40 @@ proc results::point_order {a b} {
     return $order
 }
 
+# The same table as a reStructuredText list-table
+proc results::rst {markdown} {
+    set lines [split [string trim $markdown] \n]
+    if {[llength $lines] < 3 || ![regexp {^\|(-+\|)+$} [lindex $lines 1]]} {
+        error "results: not a table with a header and a rule"
+    }
+    set out [list ".. list-table::" "   :header-rows: 1" ""]
+    foreach line [lreplace $lines 1 1] {
+        if {![regexp {^\|(.*)\|$} $line -> inner]} {
+            error "results: unreadable table line '$line'"
+        }
+        set first 1
+        foreach cell [split $inner |] {
+            set cell [string trim $cell]
+            lappend out [expr {$first ? "   * - $cell" : "     - $cell"}]
+            set first 0
+        }
+    }
+    return [join $out \n]
+}
+
 proc results::main {arguments} {
     set limits {}
     set values {}
     set report {}
     set names {}
     set mode [lindex $arguments 0]
+    set format markdown
     if {$mode ni {corners points}} {
-        error "usage: results.tcl corners|points --limits TOML ... --values CSV --report JSON --rows NAME,..."
+        error "usage: results.tcl corners|points --limits TOML ... --values CSV --report JSON --rows NAME,... ?--format markdown|rst?"
     }
     foreach {option value} [lrange $arguments 1 end] {
         switch -- $option {
+            --format {set format $value}
             --limits {lappend limits $value}
             --values {set values $value}
             --report {set report $value}
@@ -302,14 +330,21 @@ proc results::main {arguments} {
     }
     set rows [read_rows $limits]
     set table [read_values $values]
+    if {$format ni {markdown rst}} {
+        error "results: unknown format '$format'"
+    }
     if {$mode eq "corners"} {
         if {$report eq ""} {
             error "results: the corner table needs --report"
         }
-        puts [corner_table $rows $table [read_status $report] $names]
+        set text [corner_table $rows $table [read_status $report] $names]
     } else {
-        puts [point_table $rows $table $names]
+        set text [point_table $rows $table $names]
     }
+    if {$format eq "rst"} {
+        set text [rst $text]
+    }
+    puts $text
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -48,6 +48,8 @@ wake_40m no longer adds a wake tone and watches a second window after the clear.
 repeated from wake_2m5 (an interferer holding the comparator after a tone) needs the interferer's
 envelope within a hysteresis width of the trip, and at 40 MHz the replica stays about 40 mV over
 the detector at every corner, against about 5 mV of hysteresis. wake_2m5 keeps both windows.
+wake_40m's margin is now that of the first window alone (43.1 mV at tt against 42.7 mV over both),
+because the detector's fall after the tone left the second window 0.4 mV lower.
 
 Where the time went
 -------------------
@@ -75,11 +77,503 @@ Before and after
 Before is commit 507dc6e with the present limits (``signoff sim signoff/devrez.toml BENCH --corner
 tt,ss_hot --samples 0``, the trim testbench with ``--at`` at each corner's own supply and
 temperature), run with up to six other simulations side by side. After is the sign-off run of
-commit RUNCOMMIT at the same corners. Both are the schematic around the extracted gyrator core.
+commit 3036e2c at the same corners. Both are the schematic around the extracted gyrator core.
 Times are ngspice's wall time as the runner prints it, on differently loaded machines, so they are
 a guide only.
 
-TABLE_BEFORE_AFTER
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - Corner
+     - Figure
+     - Before
+     - After
+   * - trim
+     - tt
+     - cm1_err_mv
+     - 1.171
+     - 1.171
+   * - trim
+     - tt
+     - cm2_err_mv
+     - -0.04871
+     - -0.04869
+   * - trim
+     - tt
+     - cm3_err_mv
+     - 2.493
+     - 2.493
+   * - trim
+     - tt
+     - cm4_err_mv
+     - 1.491
+     - 1.491
+   * - trim
+     - tt
+     - drift_pct
+     - -0.0003754
+     - -0.0003754
+   * - trim
+     - tt
+     - f0_mhz
+     - 9.856
+     - 9.856
+   * - trim
+     - tt
+     - f0_untrimmed_mhz
+     - 9.856
+     - 9.856
+   * - trim
+     - tt
+     - gain_f0
+     - 1.039
+     - 1.039
+   * - trim
+     - tt
+     - qp
+     - 1.954
+     - 1.954
+   * - trim
+     - tt
+     - trim_code
+     - 8
+     - 8
+   * - trim
+     - tt
+     - trim_least_step_pct
+     - 3.699
+     - -
+   * - trim
+     - tt
+     - trim_step_pct
+     - 3.877
+     - -
+   * - trim
+     - tt
+     - ngspice time (s)
+     - 419.8
+     - 80.9
+   * - trim
+     - ss_hot
+     - cm1_err_mv
+     - -294.3
+     - -15.05
+   * - trim
+     - ss_hot
+     - cm2_err_mv
+     - 182.6
+     - -1.858
+   * - trim
+     - ss_hot
+     - cm3_err_mv
+     - 155.6
+     - 146.9
+   * - trim
+     - ss_hot
+     - cm4_err_mv
+     - -13.46
+     - -11.78
+   * - trim
+     - ss_hot
+     - drift_pct
+     - -37.43
+     - -37.43
+   * - trim
+     - ss_hot
+     - f0_mhz
+     - 6.323
+     - 6.323
+   * - trim
+     - ss_hot
+     - f0_untrimmed_mhz
+     - 7.239
+     - 7.239
+   * - trim
+     - ss_hot
+     - gain_f0
+     - 1.096
+     - 1.096
+   * - trim
+     - ss_hot
+     - qp
+     - 1.043
+     - 1.043
+   * - trim
+     - ss_hot
+     - trim_code
+     - 14
+     - 14
+   * - trim
+     - ss_hot
+     - trim_least_step_pct
+     - 3.739
+     - -
+   * - trim
+     - ss_hot
+     - trim_step_pct
+     - 3.943
+     - -
+   * - trim
+     - ss_hot
+     - ngspice time (s)
+     - 336.5
+     - 66.8
+   * - cp100f
+     - tt
+     - f0_loaded_mhz
+     - 9.856
+     - 9.856
+   * - cp100f
+     - tt
+     - f0_mhz
+     - 9.856
+     - 9.856
+   * - cp100f
+     - tt
+     - f0_shift_pct
+     - 0.003541
+     - 0.003541
+   * - cp100f
+     - tt
+     - trim_code
+     - 8
+     - 8
+   * - cp100f
+     - tt
+     - ngspice time (s)
+     - 106.7
+     - 64.9
+   * - cp100f
+     - ss_hot
+     - ngspice time (s)
+     - 325.8
+     - -
+   * - thd
+     - tt
+     - out_pk_mv
+     - 62.04
+     - 62.04
+   * - thd
+     - tt
+     - thd_db
+     - -58.06
+     - -58.06
+   * - thd
+     - tt
+     - trim_code
+     - 8
+     - 8
+   * - thd
+     - tt
+     - ngspice time (s)
+     - 123.6
+     - 125.6
+   * - thd
+     - ss_hot
+     - out_pk_mv
+     - 49.54
+     - 49.56
+   * - thd
+     - ss_hot
+     - thd_db
+     - -30.56
+     - -30.56
+   * - thd
+     - ss_hot
+     - trim_code
+     - 14
+     - 14
+   * - thd
+     - ss_hot
+     - ngspice time (s)
+     - 72.7
+     - 117.2
+   * - noise
+     - tt
+     - trim_code
+     - 8
+     - 8
+   * - noise
+     - tt
+     - vout_uvrms
+     - 134.4
+     - 134.4
+   * - noise
+     - tt
+     - ngspice time (s)
+     - 122.7
+     - 46.4
+   * - noise
+     - ss_hot
+     - trim_code
+     - 14
+     - 14
+   * - noise
+     - ss_hot
+     - vout_uvrms
+     - 130.6
+     - 130.6
+   * - noise
+     - ss_hot
+     - ngspice time (s)
+     - 66.7
+     - 49.8
+   * - model
+     - tt
+     - f0_mhz
+     - 9.856
+     - 9.856
+   * - model
+     - tt
+     - model_f0_mhz
+     - 9.851
+     - 9.851
+   * - model
+     - tt
+     - f0_err_pct
+     - 0.0515
+     - 0.0515
+   * - model
+     - tt
+     - trim_code
+     - 8
+     - 8
+   * - model
+     - tt
+     - block runs and fit (s)
+     - 116.2
+     - 54.2
+   * - model
+     - ss_hot
+     - f0_mhz
+     - 6.323
+     - 6.323
+   * - model
+     - ss_hot
+     - model_f0_mhz
+     - 7.852
+     - 7.852
+   * - model
+     - ss_hot
+     - f0_err_pct
+     - 24.18
+     - 24.18
+   * - model
+     - ss_hot
+     - trim_code
+     - 14
+     - 14
+   * - model
+     - ss_hot
+     - block runs and fit (s)
+     - 44
+     - 48.4
+   * - wake_tone
+     - tt
+     - flag_after_tone_frac
+     - 6.433e-8
+     - 6.433e-8
+   * - wake_tone
+     - tt
+     - flag_return_frac
+     - 0.9992
+     - 0.9992
+   * - wake_tone
+     - tt
+     - margin_mv
+     - 46.25
+     - 45.83
+   * - wake_tone
+     - tt
+     - t_assert_us
+     - 0.5641
+     - 0.5665
+   * - wake_tone
+     - tt
+     - trim_code
+     - 8
+     - 8
+   * - wake_tone
+     - tt
+     - ngspice time (s)
+     - 353.3
+     - 132.7
+   * - wake_tone
+     - ss_hot
+     - flag_after_tone_frac
+     - no value
+     - 2.334e-7
+   * - wake_tone
+     - ss_hot
+     - flag_return_frac
+     - no value
+     - 2.334e-7
+   * - wake_tone
+     - ss_hot
+     - margin_mv
+     - no value
+     - -12.42
+   * - wake_tone
+     - ss_hot
+     - t_assert_us
+     - no value
+     - 4
+   * - wake_tone
+     - ss_hot
+     - trim_code
+     - no value
+     - 14
+   * - wake_tone
+     - ss_hot
+     - ngspice time (s)
+     - 352.6
+     - 125.8
+   * - wake_2m5
+     - tt
+     - flag_max_frac
+     - 6.434e-8
+     - 6.434e-8
+   * - wake_2m5
+     - tt
+     - margin_mv
+     - 30.74
+     - 30.74
+   * - wake_2m5
+     - tt
+     - trim_code
+     - 8
+     - 8
+   * - wake_2m5
+     - tt
+     - ngspice time (s)
+     - 274.6
+     - 78.7
+   * - wake_2m5
+     - ss_hot
+     - flag_max_frac
+     - 1
+     - 1
+   * - wake_2m5
+     - ss_hot
+     - margin_mv
+     - -15.62
+     - -14.97
+   * - wake_2m5
+     - ss_hot
+     - trim_code
+     - 14
+     - 14
+   * - wake_2m5
+     - ss_hot
+     - ngspice time (s)
+     - 208.5
+     - 76.8
+   * - wake_40m
+     - tt
+     - flag_max_frac
+     - 6.434e-8
+     - 6.434e-8
+   * - wake_40m
+     - tt
+     - margin_mv
+     - 42.74
+     - 43.11
+   * - wake_40m
+     - tt
+     - n4_pk_mv
+     - 68.1
+     - 68.1
+   * - wake_40m
+     - tt
+     - trim_code
+     - 8
+     - 8
+   * - wake_40m
+     - tt
+     - ngspice time (s)
+     - 384.5
+     - 106
+   * - wake_40m
+     - ss_hot
+     - flag_max_frac
+     - 2.334e-7
+     - 2.334e-7
+   * - wake_40m
+     - ss_hot
+     - margin_mv
+     - 27.9
+     - 28.09
+   * - wake_40m
+     - ss_hot
+     - n4_pk_mv
+     - 100.6
+     - 100.5
+   * - wake_40m
+     - ss_hot
+     - trim_code
+     - 14
+     - 14
+   * - wake_40m
+     - ss_hot
+     - ngspice time (s)
+     - 410
+     - 113.8
+   * - wake_idle
+     - tt
+     - flag_max_frac
+     - 6.433e-8
+     - 6.433e-8
+   * - wake_idle
+     - tt
+     - margin_mv
+     - 44.11
+     - 44.11
+   * - wake_idle
+     - tt
+     - trim_code
+     - 8
+     - 8
+   * - wake_idle
+     - tt
+     - ngspice time (s)
+     - 106.2
+     - 22.8
+   * - wake_idle
+     - ss_hot
+     - flag_max_frac
+     - 2.334e-7
+     - 2.334e-7
+   * - wake_idle
+     - ss_hot
+     - margin_mv
+     - 28.2
+     - 28.2
+   * - wake_idle
+     - ss_hot
+     - trim_code
+     - 14
+     - 14
+   * - wake_idle
+     - ss_hot
+     - ngspice time (s)
+     - 140.1
+     - 27.9
+   * - idd
+     - tt
+     - idd_ma
+     - 1.874
+     - 1.874
+   * - idd
+     - tt
+     - trim_code
+     - 8
+     - 8
+   * - idd
+     - tt
+     - ngspice time (s)
+     - 102.3
+     - 25.3
 
 At ss_hot the core collapses and its common-mode loops swing at about 0.8 MHz, so the figures
 there depend on where a start lands. The trim testbench's node common modes at ss_hot came out

@@ -66,6 +66,28 @@ test number-figures {three significant figures, four from 100 up} -body {
         [results::number 6.12e-8] [results::number 0.0]
 } -result {9.86 133.4 -58.1 6.12e-8 0}
 
+test rst-table {the same table as a list-table} -body {
+    results::rst "| Row | tt |\n|---|---|\n| delay | 0.53 to 0.61 |\n| noise |  |"
+} -result {.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+   * - delay
+     - 0.53 to 0.61
+   * - noise
+     - }
+
+test rst-not-a-table {text without a rule line fails} -body {
+    results::rst "| Row | tt |\n| delay | 0.5 |\n| noise | 1 |"
+} -returnCodes error -result {results: not a table with a header and a rule}
+
+test stretch-without-verdict {a stretch row that the report does not judge} -body {
+    set rows [results::read_rows [list [case results_limits.toml]]]
+    set status [dict create delay pass]
+    lindex [split [results::corner_table $rows [results::read_values [case results_values.csv]] $status noise] \n] 2
+} -result {| noise | stretch, at most 120 uVrms | 134.4 |  |  | 6.1e-8 | stretch, gates nothing |}
+
 # missing and garbled inputs
 test missing-values {a missing values file fails} -body {
     results::read_values [case results_nothing.csv]

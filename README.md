@@ -21,78 +21,95 @@ detector, and a hysteretic comparator set a reset-dominant flag latch.
 
 ## Results
 
-The figures below come from the run `signoff run signoff/devrez.toml` of commit 243f888 on
-2026-12-24, with the gyrator core extracted from its drawn layout (C only) and every other block
-as schematic, unless a row says otherwise. That run passed every row but two mismatch rows at
-ss_cold, where sample 8's trim search found no operating point at code 14. The wake testbenches
-now start from the bias cores' running state, and sample 8 of wake_tone and wake_2m5 at ss_cold,
-run again from the sign-off's decks with that change (commit 4323af9), gives a delay of 0.69 us and
-a flag of 4e-9 at code 14. The same change left wake_tone at tt exactly as in the sign-off run.
-The gyrator configuration's two rows come from `signoff run signoff/gyrator.toml` on the same
-design, on the extracted core, where DRC shows zero errors and LVS matches. Rows that are not met
-stand in `signoff/pending` with their reasons. Mismatch rows use eight fixed-seed samples.
-`doc/datasheet.rst` carries the same figures with the model's sweeps and the curves.
+The tables are printed by `make results` (`doc/results.tcl`) from the run `signoff run
+signoff/devrez.toml` of commit 3036e2c and the run `signoff run signoff/gyrator.toml` of commit
+3036e2c, and pasted here. Every block is simulated from its schematic, except the gyrator core,
+which is extracted from its drawn layout (capacitance only). A range is the least and the greatest
+figure over the mismatch samples (eight fixed seeds) or the supply and temperature points of a
+corner. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C), ss_hot (ss, 1.08 V, 105 C)
+and ff_hot (ff, 1.32 V, 105 C), with rppd and MIM at their slow end at ss and their fast end at ff.
+Every row that is missed stands in `signoff/pending` with its reason.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| f0 after trim | 9.5 to 10.5 MHz | 9.86 (code 8) | 9.98 (code 14) | 9.89 (code 3) | met |
-| f0 at mid-scale code | reported | 9.86 | 7.85 | 11.75 | reported |
-| Qp | 1.7 to 2.3 | 1.95 | 2.00 | 1.73 | met |
-| f0 shift with 100 fF on node 4 | at most 2 % | 0.004 | 0.003 | 0.010 | met |
-| THD, 60 mV at 10 MHz | at most -40 dB | -58.1 | -54.7 | -65.0 | met |
-| THD stretch | at most -46 dB | -58.1 | -54.7 | -65.0 | met |
-| Output noise, 5 to 20 MHz (from .noise) | stretch, 120 uVrms | 134 | 113 | 151 | missed at tt and ff_hot |
-| Wake delay, 25 mV tone | at most 2 us | 0.56 | 0.68 | 0.60 | met |
-| Wake delay under mismatch | at most 2 us | 0.53 to 0.61 | 0.62 to 0.78 | 0.56 to 0.66 | met |
-| Flag, 60 mV at 2.5 MHz | at most 0.1 of vdd | 6e-8 | 4e-9 | 7e-6 | met |
-| Flag, 2.5 MHz, mismatch | at most 0.1 of vdd | under 8e-8 | under 5e-9 | under 9e-6 | met |
-| Flag, 60 mV at 40 MHz | at most 0.1 of vdd | 6e-8 | 4e-9 | 7e-6 | met |
-| Flag, no input | at most 0.1 of vdd | 6e-8 | 4e-9 | 7e-6 | met |
-| Flag, no input, mismatch | at most 0.1 of vdd | under 8e-8 | | | met |
-| Supply current, idle | at most 2.2 mA | 1.87 | | | met |
-| Common-mode phase margin | at least 45 deg | 57.8 | 53.1 | 70.7 | met |
-| Bias start-up current | at least 2 uA | 16.9 | 11.1 | 26.7 | met |
-| Model f0 against transistors | at most 2 % | 0.05 | 0.08 | 0.05 | met |
-| Logic testbench failures, unknowns after reset | 0 | 0, 0 | | | met |
-| Flow worst slack, slow and fast libraries | at least 0 ns | 0.536, 0.241 | | | met |
-| Flow routing, DRC and antenna violations | 0 | 0 | | | met |
-| Node 4 resonance (gyrator) | at least 100 MHz | 133.4 | 140.5 | 118.7 | met on the extracted core, listed in pending because the blocks around it are schematic |
-| Node 4 capacitance a side (gyrator) | stretch, 175 fF | 127 | 124 | 144 | met |
+The specification's rows of the whole receiver:
 
-The project's own rows, from the same run:
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
+|---|---|---|---|---|---|---|
+| f0_untrimmed | reported MHz | 9.86 | 7.85 | 7.24 | 11.8 | stretch, gates nothing |
+| f0_shift_100f | at most 2 % |  |  |  |  | no value |
+| thd | at most -40 dB | -58.1 | -54.7 | -30.6 | -65 | missed |
+| thd_stretch | stretch, at most -46 dB | -58.1 | -54.7 | -30.6 | -65 | stretch, gates nothing |
+| noise | stretch, at most 120 uVrms | 134.4 | 113.1 | 130.6 | 151.4 | stretch, gates nothing |
+| wake_assert_typ | at most 2 us | 0.566 |  |  |  | met |
+| wake_assert | at most 2 us | 0.566 | 0.682 | 4 | 0.599 | missed |
+| wake_assert_mc | at most 2 us | 0.535 to 0.617 |  |  |  | met |
+| wake_assert_mc_ends | at most 2 us |  | 0.623 to 0.781 |  | 0.559 to 0.662 | met |
+| quiet_2m5 | at most 0.1 | 6.43e-8 | 3.98e-9 | 1 | 6.94e-6 | missed |
+| quiet_2m5_mc | at most 0.1 | 5.96e-8 to 7.37e-8 |  |  |  | met |
+| quiet_2m5_mc_ends | at most 0.1 |  | 3.97e-9 to 4.17e-9 |  | 6.18e-6 to 8.25e-6 | met |
+| quiet_40m | at most 0.1 | 6.43e-8 | 3.98e-9 | 2.33e-7 | 6.94e-6 | met |
+| quiet_idle | at most 0.1 | 6.43e-8 | 3.98e-9 | 2.33e-7 | 6.94e-6 | met |
+| quiet_idle_mc | at most 0.1 | 5.96e-8 to 7.37e-8 |  |  |  | met |
+| idd | at most 2.2 mA | 1.87 |  |  |  | met |
+| cmfb_pm | at least 45 deg |  |  |  |  | no value |
+| bias_startup | at least 2 uA | 16.9 | 11.1 | 18.8 | 26.7 | met |
+| model_f0 | at most 2 % | 0.0515 | 0.0814 | 24.2 | 0.0529 | missed |
+| logic_bench | at most 0 | 0 |  |  |  | met |
+| logic_reset | at most 0 | 0 |  |  |  | met |
+| flow_slack_slow | at least 0 ns | 0.536 |  |  |  | met |
+| flow_slack_fast | at least 0 ns | 0.241 |  |  |  | met |
+| flow_violations | at most 0 | 0 |  |  |  | met |
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| Node common modes against vcm, nodes 1 to 4 | within 25 mV | 0.0 to 2.5 | 0.2 to 5.1 | -1.6 to 2.1 | met |
-| Gain from in3 to node 1 at f0 | 0.85 to 1.15 | 1.04 | 1.05 | 0.94 | met |
-| Largest trim step | under 4 % | 3.88 | 3.94 | 3.81 | met |
-| Least trim step (f0 rises with the code) | at least 0.5 % | 3.70 | 3.74 | 3.54 | met |
-| Drift from the trim point | within 2.8 % | 0.00 | -1.27 | -2.59 | met |
-| Upper trip at node 1 | at most 17.4 mV | 12.95 | 12.49 | 14.75 | met |
-| Lower trip at node 1 | at least 8.8 mV | 11.48 | 11.16 | 12.97 | met |
-| Lower trip over the interferer | at least 1 dB | 6.52 | 4.82 | 9.13 | met |
-| Detector over replica, 25 mV tone | at least 10 mV | 46.2 | 42.7 | 25.8 | met |
-| Replica over detector, 2.5 MHz, 40 MHz, idle | at least 10 mV | 30.7, 42.7, 44.1 | 28.2, 43.2, 45.5 | 30.1, 37.9, 39.3 | met |
-| Flag back after a clear during the tone | at least 0.9 | 0.999 | 0.999 | 0.999 | met |
-| Flag after the tone ends and a 2 us clear | at most 0.1 | 6e-8 | 4e-9 | 7e-6 | met |
+The sign-off voids a row at every corner when one of its runs gives no value, as f0_shift_100f
+and cmfb_pm did at ss_hot. Their runs at the other corners printed a shift of 0.0035, 0.0027 and
+0.0097 % and a least phase margin of 57.8, 53.1 and 70.7 degrees at tt, ss_cold and ff_hot. A
+wake delay of 4 us is the tone's whole length: the flag did not rise.
 
-The model testbench fits the Verilog-A model at each corner from block runs and compares it with
-the transistor biquad at the same trim code: f0 is 9.851, 9.969 and 9.888 MHz against the
-transistors' 9.856, 9.977 and 9.894 MHz at tt, ss_cold and ff_hot. The three planted faults of
-this configuration (a swapped trim select, a short C1 half that the model does not see, and an
-edge-clocked flag) are each caught in that run, and so is the gyrator configuration's open g8
-input in the layout.
+f0, Qp and the project's trim rows run at the four supply and temperature ends of each process,
+with the code found at 1.2 V and 27 C on that process (ss_hot has ss_cold's process and passives):
 
-Over the eight samples at tt, the detector-to-replica margin spans 28.6 to 33.6 mV with the
-2.5 MHz interferer and 41.9 to 46.1 mV with no input. With the 25 mV tone it spans 36.3 to
-50.1 mV, because the tone sits far above the threshold and its margin follows the post-amplifier's
-gain. At the ends the tone's margin spans 29.6 to 46.8 mV at ss_cold and 18.4 to 28.5 mV at ff_hot,
-and the 2.5 MHz margin 26.3 to 33.3 and 27.4 to 32.5 mV. The post-amplifier's gain at 10 MHz is
-26.32 dB at tt, 26.06 dB at ss_cold and 25.78 dB at ff_hot (threshold testbench, same run). Over
-eight mismatch samples at tt it spans 25.83 to 26.45 dB, a sigma of 0.25 dB (`make threshold-mc`,
-where sample 8's trip ramp then stopped on a time step, see doc/failures/postamp-gain-mismatch.rst).
-wake_40m prints the peak of node 4: 68 mV at tt, 63 mV at ss_cold and 75 mV at ff_hot. The
-crossings of the ranges are recorded in `doc/crossings.rst`.
+| Corner | Temperature (C) | Supply (V) | f0 (9.5 to 10.5 MHz) | qp (1.7 to 2.3) | gain_f0 (0.85 to 1.15) | trim_drift (-2.8 to 2.8 %) | node1_cm (-25 to 25 mV) | node2_cm (-25 to 25 mV) | node3_cm (-25 to 25 mV) | node4_cm (-25 to 25 mV) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -40 | 1.08 | 9.73 | 2.01 | 1.06 | -1.25 | 1.76 | 1.66 | 2.59 | 2.06 |
+| tt | -40 | 1.32 | 10.3 | 2.05 | 1.08 | 4.26 | 2.05 | 2.19 | 2.62 | 2.5 |
+| tt | 105 | 1.08 | 8.83 | 1.6 | 0.918 | -10.4 | -11.1 | -16 | 33.3 | -5.14 |
+| tt | 105 | 1.32 | 9.61 | 1.79 | 0.961 | -2.51 | -0.907 | -5.86 | 2.62 | 0.194 |
+| ss_cold | -40 | 1.08 | 9.98 | 2 | 1.05 | -1.27 | 1.57 | 0.191 | 5.14 | 1.95 |
+| ss_cold | -40 | 1.32 | 10.6 | 2.04 | 1.08 | 4.42 | 2.05 | 2.13 | 2.82 | 2.46 |
+| ss_cold | 105 | 1.08 | 6.32 | 1.04 | 1.1 | -37.4 | -15 | -1.86 | 146.9 | -11.8 |
+| ss_cold | 105 | 1.32 | 9.75 | 1.73 | 0.943 | -3.49 | -6.76 | -16.8 | 16.6 | -1.9 |
+| ff_hot | -40 | 1.08 | 10.1 | 2.01 | 1.07 | -0.9 | 1.81 | 1.96 | 2.42 | 2.19 |
+| ff_hot | -40 | 1.32 | 10.6 | 2.05 | 1.09 | 4.46 | 2.06 | 2.19 | 2.5 | 2.55 |
+| ff_hot | 105 | 1.08 | 9.34 | 1.63 | 0.893 | -8.03 | -3.85 | -10.1 | 4.17 | -0.955 |
+| ff_hot | 105 | 1.32 | 9.89 | 1.73 | 0.936 | -2.59 | 0.467 | -1.58 | 2.07 | 0.974 |
+
+The project's own rows:
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
+|---|---|---|---|---|---|---|
+| trim_step | at most 4 % | 3.88 | 3.94 | 3.94 | 3.81 | met |
+| trim_rising | at least 0.5 % | 3.7 | 3.74 | 3.74 | 3.54 | met |
+| trip_high | at most 17.4 mV | 12.9 | 12.5 | 15.4 | 14.8 | met |
+| trip_low | at least 8.8 mV | 11.5 | 11.2 | 13.3 | 13 | met |
+| trip_low_over_interferer | at least 1 dB | 6.52 | 4.82 | 6.13 | 9.13 | met |
+| wake_tone_margin | at least 10 mV | 45.8 | 42.3 | -12.4 | 25.6 | missed |
+| wake_2m5_margin | at least 10 mV | 30.7 | 27.9 | -15 | 30.3 | missed |
+| wake_40m_margin | at least 10 mV | 43.1 | 44.9 | 28.1 | 37.9 | met |
+| wake_idle_margin | at least 10 mV | 44.1 | 45.5 | 28.2 | 39.3 | met |
+| flag_return | at least 0.9 | 0.999 | 0.999 | 2.33e-7 | 0.999 | missed |
+| quiet_after_clear | at most 0.1 | 6.43e-8 | 3.97e-9 | 2.33e-7 | 6.94e-6 | met |
+
+The drawn gyrator core in its schematic fixture (DRC clean, LVS matched):
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
+|---|---|---|---|---|---|---|
+| node4_resonance | at least 100 MHz | 133.4 | 140.5 | 76.1 | 118.7 | missed |
+| node4_cap | stretch, at most 175 fF | 127 | 124.1 | 172.6 | 144.4 | stretch, gates nothing |
+
+The design misses at ss, 105 C and 1.08 V, where the cells' tails and loads run out of headroom and
+the core collapses, and the trimmed f0 drifts at the hot, low-supply and cold, high-supply ends of
+every process. Those rows wait for the core's redesign for the whole range. `doc/datasheet.rst`
+carries the same figures with the model's sweeps and the curves, and `doc/crossings.rst` the
+crossings of the ranges.
 
 ## Ports
 
@@ -140,10 +157,11 @@ The project needs:
 
 ## Commands
 
-On a fresh machine, two commands do all the set-up and the work. `make sim` runs the four
-whole-receiver testbenches side by side at typical, without mismatch samples, and prints each
-result as it lands (about two minutes on 8 cores). `make test` runs the unit tests, draws the
-gyrator core and then runs `signoff run` on every configuration in `signoff/`.
+On a fresh machine, two commands do all the set-up and the work. `make sim` draws the gyrator
+core and builds the flag logic where they are missing, then runs the four whole-receiver
+testbenches side by side at typical, without mismatch samples, and prints each result as it lands
+(about three minutes on 8 cores). `make test` runs the unit tests, draws the gyrator core and then
+runs `signoff run` on every configuration in `signoff/`.
 
 | Command | What it runs |
 |---|---|
@@ -154,7 +172,8 @@ gyrator core and then runs `signoff run` on every configuration in `signoff/`.
 | `make plots` | renews `doc/gyrator.png` from the drawn core |
 | `make blocks` | the block testbenches: gm cell, post-amplifier, detector, comparator, bias trim, porting |
 | `make threshold-mc` | the threshold testbench with eight mismatch samples at typical, which prints each figure's sigma |
-| `make crossings` | the block testbenches at the crossings of the ranges (`doc/crossings.rst`) |
+| `make crossings` | the block testbenches at the passives against the transistors and at ff, -40 C, 1.32 V, and wake_tone and wake_2m5 at the hot, low-supply and cold, high-supply ends of each process (`doc/crossings.rst`) |
+| `make results` | the tables of results from the last sign-off runs under `build/signoff/`, for this page (`FORMAT=rst` for the datasheet) |
 | `make sizing` | the Neag 2 sizing table of the receiver |
 | `make logic` | runs the flag logic through the stock flow into `build/logic/` and writes its gate-level subcircuit, which the receiver includes |
 | `make selectivity` | the model's wake threshold against tone frequency, 1 to 50 MHz, at typical |
@@ -170,24 +189,20 @@ gyrator core and then runs `signoff run` on every configuration in `signoff/`.
 | `model/` | the Verilog-A model of the receiver and its SPICE wrapper |
 | `rtl/`, `flow/` | the flag logic in SystemVerilog, its stock-flow configuration, constraints and report readers, and the script that turns its netlist into SPICE |
 | `layout/` | the gyrator core's layout script, the project's own kit-rule measure and the plot script |
-| `benches/` | ngspice testbenches, the Tcl testbench runner, the trim procedure and the crossings' corners |
+| `benches/` | ngspice testbenches, the Tcl testbench runner, the trim procedure, the running state of the receiver's nodes and the crossings' corners |
 | `sizing/` | the Neag 2 sizing script |
 | `signoff/` | the two sign-off configurations, the specification's limits and the pending list |
 | `tests/` | tcltest cases, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | the datasheet, the design review, the porting note, the drawn core, the crossings, the plot script and one note for each design failure |
+| `doc/` | the datasheet, the design review, the porting note, the drawn core, the crossings, the testbench speed note, the results and plot scripts and one note for each design failure |
 
 ## Open work
 
-`signoff/pending` is the complete list, and each of its rows has three recorded attempts in
-`doc/failures/`. The trimmed f0 holds its drift budget at the three sign-off corners but misses by
-0.07 and 0.15 MHz at two crossings of the ranges, where the gm cells' own supply and temperature
-terms add. The gm cell's A0 is under the porting note's 50 at ff_hot and at two crossings, where
-Qp falls under 1.7, because its cascodes and loads run out of headroom there. The noise stretch
-goal is missed at tt and ff_hot. The post-amplifier's gain spread under mismatch is now inside
-its window, but `make threshold-mc` stops on a time step in one sample's trip ramp. The node 4
-resonance row is met on the extracted core but held to the schematic, because the blocks around
-the core have no layout.
+`signoff/pending` is the complete list. Every row that misses at ss_hot or at the twelve supply and
+temperature ends comes from the core's headroom and from gm that follows 1/R only at the trim
+point, and waits for the core's redesign for the whole range. The noise stretch goal is missed
+(three recorded attempts in `doc/failures/noise-stretch.rst`). The wake testbenches still start
+from the supply ramp, because the receiver's operating point does not converge at ss_cold
+(`doc/failures/wake-start-ss-cold.rst`).
 
-The last whole CI run timed here took 2177 s (36 minutes) on 8 cores in a fresh clone, before
-the model, logic and flow testbenches were added. `.ci/run` prints each testbench's wall time and
-the whole run's.
+`.ci/run` prints each testbench's wall time, the whole run's wall time and its CPU time. Where
+the CPU time goes, and what each speed-up changed, is in `doc/testbench-speed.rst`.
