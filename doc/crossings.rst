@@ -56,12 +56,14 @@ wake delay, 25 mV tone (us)     1.20         0.58          **4**       0.73     
 detector over replica (mV)      18.7         49.5          **-12.4**   40.8          17.0        51.2
 flag back after a clear         0.999        0.999         **2e-7**    0.999         0.999       0.999
 flag after the tone and clear   2e-6         2e-8          2e-7        5e-9          9e-6        7e-8
-flag with 2.5 MHz               2e-6         2e-8          **1.0**     5e-9          9e-6        FFCH_FLAG
-replica over detector (mV)      21.0         41.2          **-15.0**   39.5          20.5        FFCH_MARGIN
+flag with 2.5 MHz               2e-6         2e-8          **1.0**     5e-9          9e-6        7e-8
+replica over detector (mV)      21.0         41.2          **-15.0**   39.5          20.5        40.3
 ==============================  ===========  ============  ==========  ============  ==========  ============
 
 A figure in bold misses the limit that applies at the sign-off corners. A delay of 4 us is the
-tone's whole length: the flag did not rise.
+tone's whole length: the flag did not rise. At the two cold, high-supply ends wake_2m5 took 434 s
+(tt) and 792 s (ff) under ngspice's own step control, against 60 to 90 s elsewhere, because the
+step there falls well under 2 ns.
 
 Misses
 ------

@@ -202,7 +202,9 @@ temperature ends comes from the core's headroom and from gm that follows 1/R onl
 point, and waits for the core's redesign for the whole range. The noise stretch goal is missed
 (three recorded attempts in `doc/failures/noise-stretch.rst`). The wake testbenches still start
 from the supply ramp, because the receiver's operating point does not converge at ss_cold
-(`doc/failures/wake-start-ss-cold.rst`).
+(`doc/failures/wake-start-ss-cold.rst`). The same kind of failure leaves the trim and cmfb
+testbenches without a value at the ss_passive_low crossing (`doc/crossings.rst`). The
+post-amplifier's gain falls to 23.7 dB at ss_hot.
 
 `.ci/run` prints each testbench's wall time, the whole run's wall time and its CPU time. Where
 the CPU time goes, and what each speed-up changed, is in `doc/testbench-speed.rst`.
