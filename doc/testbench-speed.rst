@@ -7,6 +7,12 @@ wake_tone, wake_2m5 and wake_idle, the four corners of wake_40m, and idd), the t
 A whole-receiver transient costs 9 to 14 ms a time step, depending on the machine's load, so a
 wake testbench costs its time steps plus the operating points of its trim search.
 
+A fresh-clone ``.ci/run`` of commit f48824f took 124.6 CPU-minutes and 20 minutes on 8 cores,
+with the fourth corner and the twelve points, against 217 CPU-minutes and 35 minutes for the
+three corners before (commit 507dc6e). In that run each of the 73 whole-receiver runs took 64 to
+118 s (wake_tone), 50 to 97 s (wake_2m5), 90 to 98 s (wake_40m), 19 to 45 s (wake_idle) and 20 s
+(idd), and the trim testbench 20 to 60 s a point, ngspice's wall time with eight runs side by side.
+
 What was changed
 ----------------
 

@@ -206,5 +206,8 @@ from the supply ramp, because the receiver's operating point does not converge a
 testbenches without a value at the ss_passive_low crossing (`doc/crossings.rst`). The
 post-amplifier's gain falls to 23.7 dB at ss_hot.
 
+A fresh-clone `.ci/run` of commit f48824f with an empty HOME passed in 1199 s (20 minutes) of wall
+time and 124.6 CPU-minutes on 8 cores, with both configurations SIGNOFF OPEN and nothing failing
+outside `signoff/pending`. Its sign-off figures equal those of the tables above, value for value.
 `.ci/run` prints each testbench's wall time, the whole run's wall time and its CPU time. Where
 the CPU time goes, and what each speed-up changed, is in `doc/testbench-speed.rst`.
