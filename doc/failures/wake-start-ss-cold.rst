@@ -36,3 +36,14 @@ its fallback check. The speed comes from the 2 ns step limit, the KLU solver and
 search's operating points instead (see the testbench speed note). An operating point that
 converges at ss_cold needs a start near ss_cold's own state on nodes of more than one block,
 which nodesets chosen by corner would give, or a bias core that source stepping can follow.
+
+The same failure at a crossing
+------------------------------
+
+At the ss_passive_low crossing (ss, bcs passives, -40 C, 1.08 V) the trim and cmfb testbenches of
+the core give no value (``make crossings`` on commit 3036e2c). Their search at 1.2 V and 27 C
+converges, but the operating point at the crossing is found neither by source stepping nor by
+the transient fallback, which stops on a time step at the trimmed bias core's top node
+(xbias.f0), as in the whole receiver at ss_cold. They ran there on commit ab90660. The earlier
+nodeset values and ngspice's full stepping sequence, each tried alone, did not bring it back. No
+fix yet.
