@@ -6,6 +6,16 @@ namespace eval logic {
     variable vdd 1.2
     variable netlist build/logic/flow/results/ihp-sg13g2/wake_flag/base/6_final.v
 
+    # Wall-clock watchdog on each ngspice run, in seconds
+    #
+    # ngspice-45 hands control to Icarus with two threads, and one run in CI hung with both in
+    # futex wait. A deadlock has no count to limit, so a run still going after 300 s is killed
+    # and fails the testbench. A run takes about 0.25 s here and the whole testbench 2 s, so the
+    # watchdog only guards CI and limits no figure. The grace is how long a run may take to stop
+    # after SIGTERM before SIGKILL follows.
+    variable watchdog 300
+    variable watchdog_grace 10
+
     # Expected flag levels in each run, times in us
     #
     # The tone runs from 0.5 to 12 us. clr_n is low until 3 us, for 0.2 us from 7 us and for
@@ -86,6 +96,44 @@ proc logic::run {command log} {
         error "logic: [lindex $command 0] failed ($message)\n$tail"
     }
     return [read_file $log]
+}
+
+# Run one ngspice command in a folder under the watchdog
+#
+# timeout puts the run in a process group of its own and signals the whole group. It exits
+# with 124 after SIGTERM, and SIGKILL after the grace takes timeout down with the run.
+proc logic::watched {folder command log what} {
+    variable watchdog
+    variable watchdog_grace
+    set log [file normalize $log]
+    set here [pwd]
+    set start [clock milliseconds]
+    cd $folder
+    try {
+        set failed [catch {
+            exec -ignorestderr timeout -k $watchdog_grace $watchdog {*}$command > $log 2>@1
+        } message options]
+    } finally {
+        cd $here
+    }
+    if {!$failed} {
+        return
+    }
+    set elapsed [expr {([clock milliseconds] - $start) / 1000.0}]
+    set code [dict get $options -errorcode]
+    catch {exec tail -n 20 $log} tail
+
+    # Tell the watchdog apart from an ordinary failure
+    set timed_out [expr {[lindex $code 0] eq "CHILDSTATUS" && [lindex $code 2] == 124}]
+    if {[lindex $code 0] eq "CHILDKILLED" && [lindex $code 2] eq "SIGKILL" &&
+        $elapsed >= $watchdog} {
+        set timed_out 1
+    }
+    if {$timed_out} {
+        error "logic: [lindex $command 0] did not finish $what in $watchdog s and was killed\
+            by the watchdog (d_cosim hand-over deadlock)\n$tail"
+    }
+    error "logic: [lindex $command 0] failed in $what ($message)\n$tail"
 }
 
 # Run the reset test on one netlist with cmp at each level
@@ -190,10 +238,10 @@ proc logic::simulate {dir run amplitude image model} {
         "set num_threads=1\nosdi [file join $dir devrez.osdi]"
     write_file [file join $folder run.sp] $text
     puts stderr "logic: ngspice, $run run"
-    if {[catch {exec -ignorestderr sh -c "cd '$folder' && ngspice -b run.sp > run.log 2>&1"} message]} {
-        catch {exec tail -n 20 [file join $folder run.log]} tail
-        error "logic: ngspice failed in the $run run ($message)\n$tail"
-    }
+    set start [clock milliseconds]
+    watched $folder {ngspice -b run.sp} [file join $folder run.log] "the $run run"
+    puts stderr [format "logic: ngspice took %.1f s in the %s run" \
+        [expr {([clock milliseconds] - $start) / 1000.0}] $run]
     set log [read_file [file join $folder run.log]]
 
     # Accept Icarus running up to a step ahead of ngspice

@@ -84,4 +84,36 @@ test reset-twice {two counts in one log fail} -body {
     logic::reset_count "$log\nreset_unknowns = 0\n"
 } -returnCodes error -match glob -result {*printed 2 counts*}
 
+# watchdog on each ngspice run
+proc watch_case {command} {
+    set dir [makeDirectory watch]
+    set saved [list $logic::watchdog $logic::watchdog_grace]
+    set logic::watchdog 1
+    set logic::watchdog_grace 1
+    set start [clock milliseconds]
+    set status [catch {logic::watched $dir $command [file join $dir run.log] "the test run"} message]
+    lassign $saved logic::watchdog logic::watchdog_grace
+    removeDirectory watch
+    list $status [expr {([clock milliseconds] - $start) < 5000}] $message
+}
+
+test watchdog-hang {a run past the limit is killed and named a hang within seconds} -body {
+    watch_case {sleep 30}
+} -match glob -result {1 1 {*sleep did not finish the test run in 1 s*d_cosim hand-over deadlock*}}
+
+test watchdog-ignores-term {a run that ignores SIGTERM is killed after the grace} -body {
+    watch_case {sh -c {trap '' TERM; sleep 30}}
+} -match glob -result {1 1 {*sh did not finish the test run in 1 s*d_cosim hand-over deadlock*}}
+
+test watchdog-ordinary-failure {a run that fails by itself gets the ordinary message} -body {
+    lassign [watch_case {sh -c {echo broken deck; exit 1}}] status quick message
+    list $status $quick [string match {*deadlock*} $message] \
+        [string match {*sh failed in the test run*broken deck*} $message]
+} -result {1 1 0 1}
+
+test watchdog-pass {a run that finishes in time passes and leaves the working directory} -body {
+    set here [pwd]
+    list {*}[lrange [watch_case {true}] 0 1] [expr {[pwd] eq $here}]
+} -result {0 1 1}
+
 cleanupTests
