@@ -5,7 +5,12 @@
 * The chain runs from the untrimmed twin, so the code does not matter here.
 vdd vdd 0 {vsup}
 xbias vdd 0 vdd 0 0 0 vbn_f vbn vcm vcn bias
-.nodeset v(xbias.kick)=0 v(xbias.run)=1.2 v(xbias.sense)=1.2 v(xbias.pg_f)=0.46 v(xbias.pg_u)=0.46
+
+* running state of the bias cores
+.include state.inc
+xbias_state xbias.kick xbias.run xbias.sense xbias.pg_f xbias.foot_f xbias.sel_f xbias.d2_f
++ xbias.vbc_f xbias.sb_f xbias.pg_u xbias.top_u xbias.foot_u xbias.d2_u xbias.vbc_u xbias.sb_u
++ bias_state
 
 * post-amplifier from node 1's common mode, loaded by the detector and its replica
 evc vc 0 vcm 0 1

@@ -6,7 +6,12 @@
 * supply and the bias block as in the receiver
 vdd vdd 0 {vsup}
 xbias vdd 0 vdd 0 0 0 vbn_f vbn_u vcm vcn bias
-.nodeset v(xbias.kick)=0 v(xbias.run)=1.2 v(xbias.sense)=1.2 v(xbias.pg_f)=0.46 v(xbias.pg_u)=0.46
+
+* running state of the bias cores
+.include state.inc
+xbias_state xbias.kick xbias.run xbias.sense xbias.pg_f xbias.foot_f xbias.sel_f xbias.d2_f
++ xbias.vbc_f xbias.sb_f xbias.pg_u xbias.top_u xbias.foot_u xbias.d2_u xbias.vbc_u xbias.sb_u
++ bias_state
 
 * tone envelopes, differential peak
 * The ramp holds alo, rises to ahi and falls back at rate (V/s). The step switches the weakest
