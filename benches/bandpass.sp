@@ -3,8 +3,8 @@
 .include frontend.inc
 
 * source, 1 kOhm a pin at the core's common mode
-vsp sp 0 dc {vcore} ac 0.5
-vsn sn 0 dc {vcore} ac -0.5
+vsp sp vcore dc 0 ac 0.5
+vsn sn vcore dc 0 ac -0.5
 rsp sp in3p 1k
 rsn sn in3n 1k
 

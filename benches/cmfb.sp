@@ -3,8 +3,8 @@
 .include frontend.inc
 
 * source at the core's common mode, 1 kOhm a pin
-vsp sp 0 dc {vcore}
-vsn sn 0 dc {vcore}
+vsp sp vcore dc 0
+vsn sn vcore dc 0
 rsp sp in3p 1k
 rsn sn in3n 1k
 

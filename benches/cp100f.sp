@@ -8,8 +8,8 @@ c4p n4p 0 {cadd}
 c4n n4n 0 {cadd}
 
 * source, 1 kOhm a pin at the core's common mode
-vsp sp 0 dc {vcore} ac 0.5
-vsn sn 0 dc {vcore} ac -0.5
+vsp sp vcore dc 0 ac 0.5
+vsn sn vcore dc 0 ac -0.5
 rsp sp in3p 1k
 rsn sn in3n 1k
 

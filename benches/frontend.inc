@@ -3,8 +3,8 @@
 * supply and trim pins
 .param vsup={vdd} trim=8 g3units=1.84
 
-* the core's input common mode, where the bias block puts vcm
-.param vcore={0.64*vsup}
+* the core's input common mode, a copy of the bias block's vcm
+ecore vcore 0 vcm 0 1
 vdd vdd 0 {vsup}
 vt3 trim3 0 {vsup*floor(trim/8)}
 vt2 trim2 0 {vsup*(floor(trim/4) - 2*floor(trim/8))}

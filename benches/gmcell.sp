@@ -6,14 +6,15 @@ xbias vdd 0 vdd 0 0 0 vbn vbn_u vcm vcn bias
 .nodeset v(xbias.kick)=0 v(xbias.run)=1.2 v(xbias.sense)=1.2
 
 * open outputs for A0, held outputs for gm
-vip inp 0 dc {0.64*vsup} ac 0.5
-vin inn 0 dc {0.64*vsup} ac -0.5
+ecm vcore 0 vcm 0 1
+vip inp vcore dc 0 ac 0.5
+vin inn vcore dc 0 ac -0.5
 x1 vdd 0 inp inn outp outn vbn vcn cmg gmcell units=1 strong=0
-xcm1 vdd 0 outp outn vcm cmg vbn cmamp ws=1.5u ciw=65u
+xcm1 vdd 0 outp outn vcm cmg vbn cmamp ciw=65u
 x2 vdd 0 inp inn op2 on2 vbn vcn cmg2 gmcell units=1 strong=0
-xcm2 vdd 0 op2 on2 vcm cmg2 vbn cmamp ws=1.5u ciw=65u
-vo2p op2 0 {0.64*vsup}
-vo2n on2 0 {0.64*vsup}
+xcm2 vdd 0 op2 on2 vcm cmg2 vbn cmamp ciw=65u
+vo2p op2 vcore 0
+vo2n on2 vcore 0
 
 .control
 set num_threads=1

@@ -12,8 +12,8 @@ iy4p 0 n4p dc 0 ac {0.5*inj}
 iy4n 0 n4n dc 0 ac {-0.5*inj}
 
 * source, 1 kOhm a pin at the core's common mode
-vsp sp 0 dc {vcore} ac {0.5*(1-inj)}
-vsn sn 0 dc {vcore} ac {-0.5*(1-inj)}
+vsp sp vcore dc 0 ac {0.5*(1-inj)}
+vsn sn vcore dc 0 ac {-0.5*(1-inj)}
 rsp sp in3p 1k
 rsn sn in3n 1k
 

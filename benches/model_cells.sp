@@ -43,7 +43,7 @@ evc vc 0 vcm 0 1
 vuip uip vc dc 0 ac 0.5
 vuin uin vc dc 0 ac -0.5
 xua vdd 0 uip uin uop uon vbn vcn cmua gmcell units=1 strong=0
-xcmua vdd 0 uop uon vcm cmua vbn cmamp ws=1.5u ciw=65u
+xcmua vdd 0 uop uon vcm cmua vbn cmamp ws=8u ciw=65u
 vuop uop usp 0
 vuon uon usn 0
 cusp usp 0 1
@@ -53,7 +53,7 @@ cusn usn 0 1
 vubp ubp vc 0
 vubn ubn vc 0
 xub vdd 0 ubp ubn ubop ubon vbn vcn cmub gmcell units=1 strong=0
-xcmub vdd 0 ubop ubon vcm cmub vbn cmamp ws=1.5u ciw=65u
+xcmub vdd 0 ubop ubon vcm cmub vbn cmamp ws=8u ciw=65u
 iubp 0 ubop dc 0 ac 0.5u
 iubn 0 ubon dc 0 ac -0.5u
 
@@ -61,7 +61,7 @@ iubn 0 ubon dc 0 ac -0.5u
 vsip sip vc dc 0 ac 0.5
 vsin sin vc dc 0 ac -0.5
 xsa vdd 0 sip sin sop son vbn vcn cmsa gmcell units=4 strong=1
-xcmsa vdd 0 sop son vcm cmsa vbn cmamp ws=1.5u ciw=65u
+xcmsa vdd 0 sop son vcm cmsa vbn cmamp ws=8u ciw=65u
 vsop sop ssp 0
 vson son ssn 0
 cssp ssp 0 1
@@ -71,31 +71,31 @@ cssn ssn 0 1
 vsbp sbp vc 0
 vsbn sbn vc 0
 xsb vdd 0 sbp sbn sbop sbon vbn vcn cmsb gmcell units=4 strong=1
-xcmsb vdd 0 sbop sbon vcm cmsb vbn cmamp ws=1.5u ciw=65u
+xcmsb vdd 0 sbop sbon vcm cmsb vbn cmamp ws=8u ciw=65u
 isbp 0 sbop dc 0 ac 0.5u
 isbn 0 sbon dc 0 ac -0.5u
 
 * common-mode amplifiers as placed on nodes 1 to 4, and the one the cell runs use
 vk1p k1p vc dc 0 ac 0.5
 vk1n k1n vc dc 0 ac -0.5
-xk1 vdd 0 k1p k1n vcm k1o vbn cmamp ws=1.5u ciw=65u
+xk1 vdd 0 k1p k1n vcm k1o vbn cmamp ws=8u ciw=65u
 vk2p k2p vc dc 0 ac 0.5
 vk2n k2n vc dc 0 ac -0.5
 xk2 vdd 0 k2p k2n vcm k2o vbn cmamp ws={node2_ws} ciw={node2_ciw}
 vk3p k3p vc dc 0 ac 0.5
 vk3n k3n vc dc 0 ac -0.5
-xk3 vdd 0 k3p k3n vcm k3o vbn cmamp ws=12u
+xk3 vdd 0 k3p k3n vcm k3o vbn cmamp ws=16u
 vk4p k4p vc dc 0 ac 0.5
 vk4n k4n vc dc 0 ac -0.5
-xk4 vdd 0 k4p k4n vcm k4o vbn cmamp ws=1u ls=1u wi=0.5u li=1u ciw=55u
+xk4 vdd 0 k4p k4n vcm k4o vbn cmamp ws=2.8u ls=0.35u wi=1.4u li=0.35u ciw=55u
 
 * gyrator core, in3 driven, nodes 2 to 4 shorted
 vxip xip vc dc 0 ac 0.5
 vxin xin vc dc 0 ac -0.5
 xgx vdd 0 xip xin x4p x4n x3p x3n x2p x2n vbn vcn x2g x3g x4g gyrator
 xcx2 vdd 0 x2p x2n vcm x2g vbn cmamp ws={node2_ws} ciw={node2_ciw}
-xcx3 vdd 0 x3p x3n vcm x3g vbn cmamp ws=12u
-xcx4 vdd 0 x4p x4n vcm x4g vbn cmamp ws=1u ls=1u wi=0.5u li=1u ciw=55u
+xcx3 vdd 0 x3p x3n vcm x3g vbn cmamp ws=16u
+xcx4 vdd 0 x4p x4n vcm x4g vbn cmamp ws=2.8u ls=0.35u wi=1.4u li=0.35u ciw=55u
 vx4p x4p xs4p 0
 vx4n x4n xs4n 0
 cx4p xs4p 0 1
@@ -114,8 +114,8 @@ vyip yip vc 0
 vyin yin vc 0
 xgy vdd 0 yip yin y4p y4n y3p y3n y2p y2n vbn vcn y2g y3g y4g gyrator
 xcy2 vdd 0 y2p y2n vcm y2g vbn cmamp ws={node2_ws} ciw={node2_ciw}
-xcy3 vdd 0 y3p y3n vcm y3g vbn cmamp ws=12u
-xcy4 vdd 0 y4p y4n vcm y4g vbn cmamp ws=1u ls=1u wi=0.5u li=1u ciw=55u
+xcy3 vdd 0 y3p y3n vcm y3g vbn cmamp ws=16u
+xcy4 vdd 0 y4p y4n vcm y4g vbn cmamp ws=2.8u ls=0.35u wi=1.4u li=0.35u ciw=55u
 iy4p 0 y4p dc 0 ac 0.5u
 iy4n 0 y4n dc 0 ac -0.5u
 vy3p y3p ys3p 0
@@ -132,8 +132,8 @@ vzip zip vc 0
 vzin zin vc 0
 xgz vdd 0 zip zin z4p z4n z3p z3n z2p z2n vbn vcn z2g z3g z4g gyrator
 xcz2 vdd 0 z2p z2n vcm z2g vbn cmamp ws={node2_ws} ciw={node2_ciw}
-xcz3 vdd 0 z3p z3n vcm z3g vbn cmamp ws=12u
-xcz4 vdd 0 z4p z4n vcm z4g vbn cmamp ws=1u ls=1u wi=0.5u li=1u ciw=55u
+xcz3 vdd 0 z3p z3n vcm z3g vbn cmamp ws=16u
+xcz4 vdd 0 z4p z4n vcm z4g vbn cmamp ws=2.8u ls=0.35u wi=1.4u li=0.35u ciw=55u
 iz3p 0 z3p dc 0 ac 0.5u
 iz3n 0 z3n dc 0 ac -0.5u
 vz4p z4p zs4p 0

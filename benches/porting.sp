@@ -3,18 +3,18 @@
 .include frontend.inc
 
 * source, 1 kOhm a pin at the core's common mode
-vsp sp 0 dc {vcore} ac 0.5
-vsn sn 0 dc {vcore} ac -0.5
+vsp sp vcore dc 0 ac 0.5
+vsn sn vcore dc 0 ac -0.5
 rsp sp in3p 1k
 rsn sn in3n 1k
 
 * one unit cell on the trimmed bias with its outputs held, for gm
-vgp gp 0 dc {vcore} ac 0.5
-vgn gn 0 dc {vcore} ac -0.5
+vgp gp vcore dc 0 ac 0.5
+vgn gn vcore dc 0 ac -0.5
 xunit vdd 0 gp gn gop gon vbn_f vcn cmu gmcell units=1 strong=0
 xcmu vdd 0 gop gon vcm cmu vbn_f cmamp
-vgop gop 0 {vcore}
-vgon gon 0 {vcore}
+vgop gop vcore 0
+vgon gon vcore 0
 
 .control
 set num_threads=1

@@ -11,10 +11,10 @@
 xbias_state kick run sense pg_f foot_f sel_f d2_f vbc_f sb_f pg_u top_u foot_u d2_u vbc_u sb_u
 + bias_state
 
-* filter nodes at vcm, common-mode gates a diode below the supply
-.nodeset v(out1p)={0.64*vsup} v(out1n)={0.64*vsup} v(out2p)={0.64*vsup} v(out2n)={0.64*vsup}
-+ v(n3p)={0.64*vsup} v(n3n)={0.64*vsup} v(n4p)={0.64*vsup} v(n4n)={0.64*vsup}
-.nodeset v(cm1)={vsup-0.58} v(cm2)={vsup-0.58} v(cm3)={vsup-0.58} v(cm4)={vsup-0.58}
+* filter nodes at vcm, which follows the devices, common-mode gates a diode below the supply
+.nodeset v(out1p)=0.63 v(out1n)=0.63 v(out2p)=0.63 v(out2n)=0.63
++ v(n3p)=0.63 v(n3n)=0.63 v(n4p)=0.63 v(n4n)=0.63
+.nodeset v(cm1)={vsup-0.49} v(cm2)={vsup-0.49} v(cm3)={vsup-0.49} v(cm4)={vsup-0.49}
 .ends state
 
 * Running state of the bias cores alone
@@ -22,8 +22,8 @@ xbias_state kick run sense pg_f foot_f sel_f d2_f vbc_f sb_f pg_u top_u foot_u d
 .subckt bias_state kick run sense pg_f foot_f sel_f d2_f vbc_f sb_f pg_u top_u foot_u d2_u vbc_u
 + sb_u
 .nodeset v(kick)=0 v(run)={vsup} v(sense)={vsup}
-.nodeset v(pg_f)={vsup-0.56} v(foot_f)=0.34 v(sel_f)=0.44 v(d2_f)=0.29 v(vbc_f)=0.67 v(sb_f)=0.29
-.nodeset v(pg_u)={vsup-0.56} v(top_u)=0.51 v(foot_u)=0.27 v(d2_u)=0.24 v(vbc_u)=0.54 v(sb_u)=0.24
+.nodeset v(pg_f)={vsup-0.53} v(foot_f)=0.32 v(sel_f)=0.40 v(d2_f)=0.29 v(vbc_f)=0.64 v(sb_f)=0.29
+.nodeset v(pg_u)={vsup-0.55} v(top_u)=0.50 v(foot_u)=0.27 v(d2_u)=0.24 v(vbc_u)=0.54 v(sb_u)=0.24
 .ends bias_state
 
 * Running state of the post-amplifier and the detectors

@@ -4,8 +4,8 @@
 .include frontend.inc
 
 * source, 1 kOhm a pin, 60 mV peak differential
-vsp sp 0 dc {vcore} ac 0.5 sin({vcore} 30m 10meg)
-vsn sn 0 dc {vcore} ac -0.5 sin({vcore} -30m 10meg)
+vsp sp vcore dc 0 ac 0.5 sin(0 30m 10meg)
+vsn sn vcore dc 0 ac -0.5 sin(0 -30m 10meg)
 rsp sp in3p 1k
 rsn sn in3n 1k
 

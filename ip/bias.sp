@@ -7,7 +7,7 @@
 * a resistance ratio of 1.045 gives f0 steps of 3.5 to 3.9 % and the range reaches from code 14
 * at ss to code 3 at ff. rmid puts the filter's mid-scale f0 near 10 MHz at typical.
 .subckt bias vdd vss trim3 trim2 trim1 trim0 vbn_f vbn_u vcm vcn
-+ rmid=6.33k ratio=1.045
++ rmid=6.63k ratio=1.045 rs=13.5k rc=9.5k
 * rppd w=4u segments, lengths from R = 64.8 ohm/um * l + 17.5 ohm at typical
 * W=4u keeps the head resistance of the 16 segments near 4 % of the mid tap.
 .param sheet=64.806 head=17.5
@@ -24,18 +24,18 @@ xp3f vbn_f pg_f vdd vdd sg13_lv_pmos w=32u l=4u ng=2
 * trimmed core pair
 * m1 equals the gm cell input device and m2 is four of them. With the tap on m1's gate the
 * loop gain around the mirror stays negative (-0.05 to -0.45), so the core settles without ringing.
-xm1f foot_f sel_f vss vss sg13_lv_nmos w=2u l=0.5u ng=1
-xm2f d2_f foot_f vss vss sg13_lv_nmos w=8u l=0.5u ng=4
+xm1f foot_f sel_f vss vss sg13_lv_nmos w=2.4u l=0.4u ng=1
+xm2f d2_f foot_f vss vss sg13_lv_nmos w=9.6u l=0.4u ng=4
 
 * trimmed core cascode
 * m2's drain followed the supply through pg_f, and at L=0.5u its output conductance moved the
 * current ratio that sets gm (f0 -6.7 % to +5.9 % over 1.08 to 1.32 V). mc holds m2's drain one
 * Vgs up, near m1's own Vds. Its gate comes from a quarter-current leg of two diodes at m2's
 * density, the lower one twice as wide so that m2's drain sits a little under Vgs for headroom.
-xmcf pg_f vbc_f d2_f vss sg13_lv_nmos w=8u l=0.5u ng=4
+xmcf pg_f vbc_f d2_f vss sg13_lv_nmos w=9.6u l=0.4u ng=4
 xp4f vbc_f pg_f vdd vdd sg13_lv_pmos w=8u l=4u ng=1
-xb1f vbc_f vbc_f sb_f vss sg13_lv_nmos w=2u l=0.5u ng=1
-xb2f sb_f sb_f vss vss sg13_lv_nmos w=4u l=0.5u ng=1
+xb1f vbc_f vbc_f sb_f vss sg13_lv_nmos w=2.4u l=0.4u ng=1
+xb2f sb_f sb_f vss vss sg13_lv_nmos w=4.8u l=0.4u ng=2
 
 * trimmed core compensation
 * m1 is closed around its own gate through the string and four series switches. The foot sees
@@ -43,9 +43,12 @@ xb2f sb_f sb_f vss vss sg13_lv_nmos w=4u l=0.5u ng=1
 * the switch path. With 1 pF and half-width switches code 15 oscillated at ss_cold.
 xcfootf foot_f vss cap_cmim w=37u l=37u
 
-* trimmed output diode
-* 8u/2u per 13 uA, the unit the gm cell tails mirror
-xn_f vbn_f vbn_f vss vss sg13_lv_nmos w=8u l=2u ng=1
+* trimmed tail bias
+* 24u/2u per unit current, the unit every tail of the filter mirrors. Its drain sits under a pair
+* device at vcm, at the tails' own Vds, because the mirrors lose about 0.45 of their current per
+* volt of Vds and the tails' Vds is far under a diode's.
+xn_f vbn_t vbn_f vss vss sg13_lv_nmos w=24u l=2u ng=4
+xnr_f vbn_f vcm vbn_t vss sg13_lv_nmos w=2.4u l=0.4u ng=1
 
 * trimmed tap string, foot to top
 xr15f foot_f f15 vss rppd w=4u l={lbase}
@@ -206,16 +209,17 @@ xrn run kick vss vss sg13_lv_nmos w=0.15u l=8u ng=1
 xckick vdd kick cap_cmim w=20u l=20u
 xcrun run vss cap_cmim w=20u l=20u
 
-* common-mode divider
-* 300 kOhm of rppd (4 uA) with taps at 0.64 and 0.84 of vdd. vcn at 0.84 rather than 0.80 gives
-* the input pairs 0.27 V of Vds, because at 0.23 V their gds took a share of the signal current
-* from the cascodes that grew at 105 C (a lone cell's gm -5.5 % from 27 C, -3.9 % at 0.84).
-xdlow vcm vss vss rppd w=0.5u l=377.9u
-xdmid vcn vcm vss rppd w=0.5u l=118.1u
-xdtop vdd vcn vss rppd w=0.5u l=94.5u
+* common-mode references
+* A pair device at the twin's unit current sits on rs, so vcm is a pair's Vgs over the tails'
+* Vds and follows the devices, not the supply. The tails then keep about 0.2 V at typical and the
+* loads keep the rest. rc puts vcn over vcm by the pair's Vdsat and 50 mV. The leg runs from the
+* twin, whose current does not move with the code.
+xp5u vcn pg_u vdd vdd sg13_lv_pmos w=32u l=4u ng=2
+xrc vcn vcm vss rppd w=1u l={(rc/4-head)/sheet*1u}
+xrep vcm vcm vst vss sg13_lv_nmos w=2.4u l=0.4u ng=1
+xrs vst vss vss rppd w=1u l={(rs/4-head)/sheet*1u}
 
-* divider decoupling
-* about 1 pF each puts the divider poles near 2 and 3 MHz, under the 10 MHz signal band
+* reference decoupling
 xcvcm vcm vss cap_cmim w=30u l=30u
 xcvcn vcn vss cap_cmim w=25u l=25u
 .ends bias

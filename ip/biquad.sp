@@ -4,7 +4,7 @@
 * Global, because the model testbench places the same amplifier. Its 0.75 um pairs and 92 um
 * capacitor lower the loop's crossover and its integrator's zero, because at 1 um and 65 um the
 * loop had 44 degrees at ss, -40 C, 1.32 V. Pairs of 0.5 um crushed their tails at ff_hot.
-.param node2_ws=0.75u node2_ciw=92u
+.param node2_ws=2u node2_ciw=92u
 
 * Receiver mode drives in3 and holds in1 and in2 at vcm. The band-pass is taken from node 1
 * (out1) and the high-pass from node 2 (out2).
@@ -28,10 +28,10 @@ xgyr vdd vss in3p in3n n4p n4n n3p n3n out2p out2n vbn vcn cm2g cm3g cm4g gyrato
 * common-mode amplifiers, one a node
 * Each drives cmNc, and the level above ties cmNc to the load gates cmNg, so the cmfb testbench
 * can break every loop of a node at one point.
-xcm1 vdd vss out1p out1n vcm cm1c vbn cmamp ws=1.5u ciw=65u
+xcm1 vdd vss out1p out1n vcm cm1c vbn cmamp ws=2u ciw=65u
 xcm2 vdd vss out2p out2n vcm cm2c vbn cmamp ws={node2_ws} ciw={node2_ciw}
-xcm3 vdd vss n3p n3n vcm cm3c vbn cmamp ws=12u
-xcm4 vdd vss n4p n4n vcm cm4c vbn cmamp ws=1u ls=1u wi=0.5u li=1u ciw=55u
+xcm3 vdd vss n3p n3n vcm cm3c vbn cmamp ws=16u
+xcm4 vdd vss n4p n4n vcm cm4c vbn cmamp ws=2.8u ls=0.35u wi=1.4u li=0.35u ciw=55u
 
 * C1 and C2
 * 2.375 pF halves with opposite plates, so both sides carry the same plate parasitic. Each side

@@ -4,11 +4,12 @@
 * on the node through out, a diode. A proportional path and an integrating path share that diode.
 * The integrator is kept slow, with its zero placed low against the node's own common-mode pole,
 * because an amplifier whose zero sat well above that pole held start-up in a limit cycle.
-.subckt cmamp vdd vss inp inn vcm out vbn ws=1u ls=4u wi=1u li=4u ciw=40u
+.subckt cmamp vdd vss inp inn vcm out vbn ws=8u ls=1u wi=2u li=1u ciw=40u
 
 * proportional sense pairs
 * Each side of the node faces vcm in a pair of its own, so the gates sense the common mode and
-* never load the differential signal. L=4u keeps the offset low, and ws sets the loop gain.
+* never load the differential signal. W/L 8 keeps their Vgs near the cells' own, so their tails
+* keep their Vds now that vcm sits a pair's Vgs over the cells' tails. ws sets the loop gain.
 * Node 4 takes short pairs, because their gates count against its 175 fF a side.
 xsp1 vdd inp tailp vss sg13_lv_nmos w={ws} l={ls} ng=1
 xsr1 out vcm tailp vss sg13_lv_nmos w={ws} l={ls} ng=1
@@ -16,20 +17,20 @@ xsn1 vdd inn tailn vss sg13_lv_nmos w={ws} l={ls} ng=1
 xsr2 out vcm tailn vss sg13_lv_nmos w={ws} l={ls} ng=1
 
 * proportional tails
-* a mirror unit each, 13 uA, so the diode's gm puts the pole at out, where every steered load
-* gate of the node hangs, well above the loop's crossover
-xtp tailp vbn vss vss sg13_lv_nmos w=8u l=2u ng=1
-xtn tailn vbn vss vss sg13_lv_nmos w=8u l=2u ng=1
+* a mirror unit each, so the diode's gm puts the pole at out, where every steered load gate of
+* the node hangs, well above the loop's crossover
+xtp tailp vbn vss vss sg13_lv_nmos w=24u l=2u ng=4
+xtn tailn vbn vss vss sg13_lv_nmos w=24u l=2u ng=4
 
 * integrating sense pairs
 * A node above vcm pulls int down, and the source on out then lifts out. Their tails carry
-* 3.25 uA, which with ci puts the integrator's zero below the node's own common-mode pole.
+* a quarter unit, which with ci puts the integrator's zero below the node's own common-mode pole.
 xip1 int inp itailp vss sg13_lv_nmos w={wi} l={li} ng=1
 xir1 isum vcm itailp vss sg13_lv_nmos w={wi} l={li} ng=1
 xin1 int inn itailn vss sg13_lv_nmos w={wi} l={li} ng=1
 xir2 isum vcm itailn vss sg13_lv_nmos w={wi} l={li} ng=1
-xitp itailp vbn vss vss sg13_lv_nmos w=2u l=2u ng=1
-xitn itailn vbn vss vss sg13_lv_nmos w=2u l=2u ng=1
+xitp itailp vbn vss vss sg13_lv_nmos w=6u l=2u ng=1
+xitn itailn vbn vss vss sg13_lv_nmos w=6u l=2u ng=1
 
 * integrator mirror and capacitor
 xmi isum isum vdd vdd sg13_lv_pmos w=2u l=2u ng=1
@@ -40,13 +41,13 @@ xci int vss cap_cmim w={ciw} l={ciw}
 * A pmos, so int rests near isum and the integrating pairs keep the same drain voltage on both
 * sides. Wide, so int stays high enough that the integrating pairs stay saturated at ff_hot. An
 * nmos sink held int near 0.4 V and left a 30 mV offset at tt.
-xsource out int vdd vdd sg13_lv_pmos w=4u l=2u ng=1
+xsource out int vdd vdd sg13_lv_pmos w=12u l=2u ng=2
 
 * output diode
 * A node above vcm takes current from the vcm side and the source adds to out, so out rises and
-* turns the loads down. 6u carries the pairs' 13 uA less the source's share near the density of
+* turns the loads down. 18u carries the pairs' unit less the source's share near the density of
 * the cells' fixed load bias, so out rests where the steered loads need it.
-xmd out out vdd vdd sg13_lv_pmos w=6u l=2u ng=1
+xmd out out vdd vdd sg13_lv_pmos w=18u l=2u ng=3
 
 * estimated wire loads
 cwo out vss 5f

@@ -6,32 +6,43 @@
 .subckt gyrator vdd vss in3p in3n n4p n4n n3p n3n o2p o2n vbn vcn cm2g cm3g cm4g
 
 * g6 pair on in3
-* four units at gm/Id 12, 52 uA a device
-xg6a1 g6dp in3p g6ta vss sg13_lv_nmos w=8u l=0.5u ng=4
-xg6a2 g6dn in3n g6ta vss sg13_lv_nmos w=8u l=0.5u ng=4
-xg6ta g6ta vbn vss vss sg13_lv_nmos w=64u l=2u ng=8
+* four units of the gm cell's pair and tail
+xg6a1 g6dp in3p g6ta vss sg13_lv_nmos w=9.6u l=0.4u ng=4
+xg6a2 g6dn in3n g6ta vss sg13_lv_nmos w=9.6u l=0.4u ng=4
+xg6ta g6ta vbn vss vss sg13_lv_nmos w=192u l=2u ng=32
 
 * g6 pair on node 3
 * crossed, so node 4 integrates in3 - node 3
-xg6b1 g6dp n3n g6tb vss sg13_lv_nmos w=8u l=0.5u ng=4
-xg6b2 g6dn n3p g6tb vss sg13_lv_nmos w=8u l=0.5u ng=4
-xg6tb g6tb vbn vss vss sg13_lv_nmos w=64u l=2u ng=8
+xg6b1 g6dp n3n g6tb vss sg13_lv_nmos w=9.6u l=0.4u ng=4
+xg6b2 g6dn n3p g6tb vss sg13_lv_nmos w=9.6u l=0.4u ng=4
+xg6tb g6tb vbn vss vss sg13_lv_nmos w=192u l=2u ng=32
 
 * g6 cascodes and loads
-* Both pairs sum below one cascode, so node 4 sees one cell's drains (eight units). 16u runs
-* near the gm cell cascodes' density; at 32u their drains put 32 fF more on node 4.
-xg6c1 n4n vcn g6dp vss sg13_lv_nmos w=16u l=0.5u ng=4
-xg6c2 n4p vcn g6dn vss sg13_lv_nmos w=16u l=0.5u ng=4
-* three quarters of each load on a fixed bias, one quarter on the common-mode loop
-xg6l1 n4n g6pb vdd vdd sg13_lv_pmos w=48u l=2u ng=16
-xg6l2 n4p g6pb vdd vdd sg13_lv_pmos w=48u l=2u ng=16
-xg6u1 n4n cm4g vdd vdd sg13_lv_pmos w=16u l=2u ng=4
-xg6u2 n4p cm4g vdd vdd sg13_lv_pmos w=16u l=2u ng=4
-xg6pd g6pb g6pb vdd vdd sg13_lv_pmos w=8u l=2u ng=1
-xg6ps g6pb vbn vss vss sg13_lv_nmos w=8u l=2u ng=1
+* Both pairs sum below one cascode, so node 4 sees one cell's drains (eight units). The cascode
+* keeps node 4's conductance under a tenth of the uncascoded 54 uS, and its width holds its drains
+* on node 4 near the first cut's.
+xg6c1 n4n vcn g6dp vss sg13_lv_nmos w=24u l=0.4u ng=4
+xg6c2 n4p vcn g6dn vss sg13_lv_nmos w=24u l=0.4u ng=4
+* loads
+* Three quarters of each load on a fixed bias, one quarter on the common-mode loop. The gm cell's
+* 24u/2u a unit would put three times the drains on node 4, so g6 keeps 64u a side at L=1u,
+* which still leaves 50 mV at ss, 105 C, 1.08 V.
+xg6l1 n4n g6pb vdd vdd sg13_lv_pmos w=48u l=1u ng=6
+xg6l2 n4p g6pb vdd vdd sg13_lv_pmos w=48u l=1u ng=6
+xg6u1 n4n cm4g vdd vdd sg13_lv_pmos w=16u l=1u ng=2
+xg6u2 n4p cm4g vdd vdd sg13_lv_pmos w=16u l=1u ng=2
+* fixed load bias
+* a half cell as in the gm cell, its pair device split in four on the inputs of both pairs
+xg6pd g6pb g6pb vdd vdd sg13_lv_pmos w=8u l=1u ng=1
+xg6r1 g6pb in3p g6pt vss sg13_lv_nmos w=0.6u l=0.4u ng=1
+xg6r2 g6pb in3n g6pt vss sg13_lv_nmos w=0.6u l=0.4u ng=1
+xg6r3 g6pb n3n g6pt vss sg13_lv_nmos w=0.6u l=0.4u ng=1
+xg6r4 g6pb n3p g6pt vss sg13_lv_nmos w=0.6u l=0.4u ng=1
+xg6ps g6pt vbn vss vss sg13_lv_nmos w=24u l=2u ng=4
 
 * g7 and g8
-* gm/Id 8, so each tail carries the 45 uA that C3 takes at 40 MHz with margin
+* At 1.5 units of current each tail carries the 45 uA that C3 takes at 40 MHz with margin. L=0.35u
+* halves their gate area on node 4 at the same gm.
 xg7 vdd vss n4p n4n n3p n3n vbn vcn cm3g gmcell units=4 strong=1 lin=0.35u
 xg8 vdd vss n4p n4n o2p o2n vbn vcn cm2g gmcell units=4 strong=1 lin=0.35u
 

@@ -25,12 +25,12 @@ xcinn in3n pinn cap_cmim w=57.7u l=57.7u
 xrbp in3p vcm3 vss rhigh w=0.5u l=36u
 xrbn in3n vcm3 vss rhigh w=0.5u l=36u
 
-* input bias divider
-* 0.64 of vdd like vcm, from a 60 kOhm divider of its own. Charging the coupling capacitors from
-* vcm held vcm 200 mV low for 2 us after power-up at ss_cold, and the core's common modes, which
-* are referred to vcm, swung by 400 mV until it recovered.
-xd3low vcm3 vss vss rppd w=1u l=148u
-xd3top vdd vcm3 vss rppd w=1u l=83.4u
+* input bias
+* in3 rests on vcm through 20 kOhm of its own with about 1 pF, so the precharge that charges the
+* coupling capacitors after power-up does not pull vcm itself, which every common mode of the
+* core is referred to. A divider of the supply put in3 155 mV over node 3 once vcm followed the
+* devices.
+xr3 vcm vcm3 vss rppd w=1u l=77u
 xcvcm3 vcm3 vss cap_cmim w=26u l=26u
 
 * coupling precharge
