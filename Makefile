@@ -74,6 +74,7 @@ unit: setup
 	tclsh tests/flow.test
 	tclsh tests/model.test
 	tclsh tests/results.test
+	tclsh tests/headroom.test
 
 signoff: setup layout logic
 	@for config in $(CONFIGS); do \
@@ -195,7 +196,7 @@ delay-sweep: setup model-layout
 	cp build/model/delay-run/spec/delay/tt/delay.csv build/model/delay.csv
 	cat build/model/delay.csv
 
-.PHONY: results
+.PHONY: results headroom
 
 # Print the tables of results from the last sign-off runs, for the README (FORMAT=rst for the datasheet)
 FORMAT ?= markdown
@@ -212,3 +213,16 @@ results:
 	@$(RESULTS) corners $(DEVREZ_RUN) --rows trim_step,trim_rising,trip_high,trip_low,trip_low_over_interferer,wake_tone_margin,wake_2m5_margin,wake_40m_margin,wake_idle_margin,flag_return,quiet_after_clear
 	@echo
 	@$(RESULTS) corners $(GYRATOR_RUN) --rows node4_resonance,node4_cap
+
+# Tabulate the listed devices' margins beyond saturation at the trimmed code, from the schematic, at
+# each process at 1.2 V and 27 C and at the twelve supply and temperature ends
+HEADROOM_JOBS ?= 4
+HEADROOM_CORNERS := tt,ss_cold,ff_hot
+headroom: setup
+	rm -rf build/headroom
+	$(SIGNOFF) sim benches/blocks.toml headroom --corner $(HEADROOM_CORNERS) --at vdd=1.2 --at temp=27 \
+		-j $(HEADROOM_JOBS) --out build/headroom/nominal
+	$(SIGNOFF) sim benches/blocks.toml headroom --corner $(HEADROOM_CORNERS) --at vdd=1.08,1.32 \
+		--at temp=-40,105 -j $(HEADROOM_JOBS) --out build/headroom/ends
+	tclsh benches/headroom.tcl table --revision $(REVISION) --command "make headroom" \
+		--out doc/headroom.rst build/headroom/nominal build/headroom/ends
