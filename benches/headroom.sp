@@ -59,6 +59,7 @@ set num_threads=1
 * @trim-bisect (v(out1p)-v(out1n))/(v(in3p)-v(in3n))
 
 * trimmed f0
+echo "headroom_ac"
 ac dec 400 3meg 30meg
 let h = (v(out1p)-v(out1n))/(v(in3p)-v(in3n))
 let him = imag(h)

@@ -201,17 +201,26 @@ proc headroom::probes {cells names temp} {
 # Read the device lines of one run
 #
 # A run that did not reach its end fails, and so does one whose temperature sweep stopped short or
-# whose operating point failed or fell back to ngspice's transient solution.
+# whose operating point failed or fell back to ngspice's transient solution. The f0 analysis may
+# fall back, and the run then says so.
 proc headroom::parse {log names} {
     set found [dict create]
     set trim {}
     set f0 {}
     set state before
     set swept 0
+    set fallback 0
     foreach line [split $log \n] {
-        if {[regexp {^headroom_op\s*$} $line]} {
+        if {[regexp {^headroom_ac\s*$} $line]} {
             if {$state ne "before"} {
-                error "headroom: the operating point ran twice"
+                error "headroom: the f0 analysis ran twice"
+            }
+            set state ac
+            continue
+        }
+        if {[regexp {^headroom_op\s*$} $line]} {
+            if {$state ne "ac"} {
+                error "headroom: the operating point ran without the f0 analysis before it"
             }
             set state op
             continue
@@ -224,6 +233,9 @@ proc headroom::parse {log names} {
             continue
         }
         set failure {transient op|source stepping failed|aborted|iteration limit|singular matrix}
+        if {$state eq "ac" && [regexp -nocase $failure $line]} {
+            set fallback 1
+        }
         if {$state eq "op" && [regexp -nocase $failure $line]} {
             error "headroom: the operating point did not converge ('[string trim $line]')"
         }
@@ -241,6 +253,9 @@ proc headroom::parse {log names} {
         if {[regexp {^trim_pick\s+code=(\d+)\s*$} $line -> code]} {
             set trim $code
         } elseif {[regexp {^figure\s+f0_mhz\s*=\s*(\S+)\s*$} $line -> value]} {
+            if {$state ne "ac"} {
+                error "headroom: f0 printed outside its analysis"
+            }
             set f0 $value
         } elseif {[regexp {^headroom\s} $line]} {
             if {$state ne "op"} {
@@ -286,7 +301,7 @@ proc headroom::parse {log names} {
     if {$f0 == 0} {
         set f0 {}
     }
-    return [dict create devices $found trim $trim f0 $f0]
+    return [dict create devices $found trim $trim f0 $f0 fallback $fallback]
 }
 
 proc headroom::swing {name} {
@@ -402,6 +417,7 @@ proc headroom::document {points runs names revision command} {
     lappend out "Points" "------" ""
     set rows [list {Process {Supply (V)} {Temperature (C)} {Trim code} {f0 (MHz)}}]
     set missing 0
+    set fallbacks 0
     foreach point $points {
         lassign $point label process corner vdd temp
         set run [dict get $runs $label]
@@ -412,12 +428,23 @@ proc headroom::document {points runs names revision command} {
         } else {
             set f0 [format %.2f $f0]
         }
+        if {[dict get $run fallback]} {
+            append f0 " (fallback)"
+            set fallbacks 1
+        }
         lappend rows [list $process $vdd $temp [dict get $run trim] $f0]
     }
     lappend out [simple_table $rows] ""
+    if {$fallbacks} {
+        lappend out "The f0 of a point marked fallback comes from an AC analysis whose own operating" \
+            "point needed ngspice's transient fallback. The device tables do not use it."
+    }
     if {$missing} {
-        lappend out "An f0 of none means that the AC analysis at the point found no operating point of" \
-            "its own or no band-pass crossing from 3 to 30 MHz." ""
+        lappend out "An f0 of none means that the AC analysis at the point found no operating point" \
+            "or no band-pass crossing from 3 to 30 MHz."
+    }
+    if {$fallbacks || $missing} {
+        lappend out ""
     }
 
     # one table a kind

@@ -139,6 +139,13 @@ test document-header {the run, the points and one table a cell} -body {
         [regexp -all -line {^(xbq\.xg2|xbias)$} $text] [regexp -line {^Signal allowance 0 mV\.$} $text]
 } -result {1 1 2 1}
 
+test f0-fallback {an f0 whose AC analysis fell back to a transient is marked, its devices kept} -body {
+    set logs [dict create tt [case headroom_known.log] {ss 1.08 V 105 C} [case headroom_ac_fallback.log]]
+    set text [headroom::table $two_points $logs [names] abc1234 "make headroom"]
+    list [regexp -line {^ss\s+1.08\s+105\s+14\s+10.56 \(fallback\)$} $text] \
+        [regexp -line {^tt\s+1.2\s+27\s+8\s+9.87$} $text] [table_line $text xin1]
+} -result {1 1 {+100 +100}}
+
 # missing, garbled and unfinished runs
 test missing-log {a point whose log is missing fails, naming the point} -body {
     set logs [dict create tt [case headroom_known.log] {ss 1.08 V 105 C} [case headroom_nothing.log]]
@@ -176,6 +183,10 @@ test short-sweep {a temperature sweep that stops short fails} -body {
 test unlisted-device {a device the deck does not list, a log of another deck, fails} -body {
     headroom::parse [read_case headroom_known.log] {xbq.xg2.xin1 xbias.xm1f}
 } -returnCodes error -result {headroom: device xbq.xg2.xload1 is not in the deck's list}
+
+test no-f0-analysis {a log without the f0 analysis fails} -body {
+    headroom::parse [string map {headroom_ac other} [read_case headroom_known.log]] [names]
+} -returnCodes error -result {headroom: f0 printed outside its analysis}
 
 test no-trim {a log without a trim pick fails} -body {
     headroom::parse [string map {trim_pick other} [read_case headroom_known.log]] [names]
