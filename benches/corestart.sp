@@ -30,9 +30,8 @@ xrbn in3n vcm3 0 rhigh w=0.5u l=36u
 cwin3p in3p 0 10f
 cwin3n in3n 0 10f
 
-* in3 bias divider as in the receiver
-xd3low vcm3 0 0 rppd w=1u l=148u
-xd3top vdd vcm3 0 rppd w=1u l=83.4u
+* in3 bias from vcm as in the receiver
+xr3 vcm vcm3 0 rppd w=1u l=77u
 xcvcm3 vcm3 0 cap_cmim w=26u l=26u
 
 * coupling precharge, clr_n held low through the window

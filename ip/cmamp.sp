@@ -11,10 +11,15 @@
 * never load the differential signal. W/L 8 keeps their Vgs near the cells' own, so their tails
 * keep their Vds now that vcm sits a pair's Vgs over the cells' tails. ws sets the loop gain.
 * Node 4 takes short pairs, because their gates count against its 175 fF a side.
-xsp1 vdd inp tailp vss sg13_lv_nmos w={ws} l={ls} ng=1
+xsp1 side inp tailp vss sg13_lv_nmos w={ws} l={ls} ng=1
 xsr1 out vcm tailp vss sg13_lv_nmos w={ws} l={ls} ng=1
-xsn1 vdd inn tailn vss sg13_lv_nmos w={ws} l={ls} ng=1
+xsn1 side inn tailn vss sg13_lv_nmos w={ws} l={ls} ng=1
 xsr2 out vcm tailn vss sg13_lv_nmos w={ws} l={ls} ng=1
+
+* sense side diode
+* A copy of the output diode, so both devices of each pair see the same Vds. With the node's
+* side on the supply the short pairs of node 4 held it 37 mV under vcm.
+xmdd side side vdd vdd sg13_lv_pmos w=18u l=2u ng=3
 
 * proportional tails
 * a mirror unit each, so the diode's gm puts the pole at out, where every steered load gate of
