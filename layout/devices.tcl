@@ -307,6 +307,13 @@ proc layout::wire_row {row} {
     # Lift the gate strap to its track over the first gate
         lassign [dict get $device strap] gx1 gy1 gx2 gy2
         set middle [expr {$origin_x + [dict get $device gate_x]}]
+
+        # A rising source column beside the first gate comes within M2.b of the gate's
+        # stripe at short L, so such a gate is lifted over the first drain column instead
+        if {[rises $drain $source]} {
+            set drain_column [lindex $columns [expr {$outer eq $drain ? 0 : 1}]]
+            set middle [expr {$origin_x + ([lindex $drain_column 0] + [lindex $drain_column 2]) / 2.0}]
+        }
         set sx1 [expr {$middle - $stripe_width / 2.0}]
         set sx2 [expr {$middle + $stripe_width / 2.0}]
         set gy [expr {$y + ($gy1 + $gy2) / 2.0}]

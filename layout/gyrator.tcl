@@ -3,20 +3,22 @@
 # Device sizes as in ip/gmcell.sp (units=4 strong=1 lin=0.35u) and ip/gyrator.sp:
 # kind, total width (um), length (um), fingers
 set size {
-    gm_in   {sg13_lv_nmos 5.6 0.35 4}
-    gm_tail {sg13_lv_nmos 96 2 12}
-    gm_cas  {sg13_lv_nmos 16 0.5 4}
-    gm_load {sg13_lv_pmos 36 2 12}
-    gm_tune {sg13_lv_pmos 12 2 1}
-    gm_pbd  {sg13_lv_pmos 8 2 1}
-    gm_pbs  {sg13_lv_nmos 8 2 1}
-    g6_in   {sg13_lv_nmos 8 0.5 4}
-    g6_tail {sg13_lv_nmos 64 2 8}
-    g6_cas  {sg13_lv_nmos 16 0.5 4}
-    g6_load {sg13_lv_pmos 48 2 16}
-    g6_tune {sg13_lv_pmos 16 2 4}
-    g6_pbd  {sg13_lv_pmos 8 2 1}
-    g6_pbs  {sg13_lv_nmos 8 2 1}
+    gm_in   {sg13_lv_nmos 8.4 0.35 4}
+    gm_tail {sg13_lv_nmos 288 2 48}
+    gm_cas  {sg13_lv_nmos 25.6 0.4 4}
+    gm_load {sg13_lv_pmos 108 2 18}
+    gm_tune {sg13_lv_pmos 36 2 6}
+    gm_pbd  {sg13_lv_pmos 24 2 4}
+    gm_pbr  {sg13_lv_nmos 0.7 0.35 1}
+    gm_pbs  {sg13_lv_nmos 24 2 4}
+    g6_in   {sg13_lv_nmos 9.6 0.4 4}
+    g6_tail {sg13_lv_nmos 192 2 32}
+    g6_cas  {sg13_lv_nmos 24 0.4 4}
+    g6_load {sg13_lv_pmos 48 1 6}
+    g6_tune {sg13_lv_pmos 16 1 2}
+    g6_pbd  {sg13_lv_pmos 8 1 1}
+    g6_pbr  {sg13_lv_nmos 0.6 0.4 1}
+    g6_pbs  {sg13_lv_nmos 24 2 4}
 }
 
 # C3, one side: a square of the kit's MIM cells (Magic's generator stops at 30 um),
@@ -127,9 +129,13 @@ set gm_cas_a [part gm_cas 2 outn vcn dp]
 set gm_cas_b [part gm_cas 2 outp vcn dn]
 set gm_load_a [part gm_load 2 outn pb vdd]
 set gm_load_b [part gm_load 2 outp pb vdd]
+set gm_tail [part gm_tail 6 tail vbn vss]
 set gmcell [draw_cell gmcell [list \
-    [list tail ptap [list [part gm_tail 1 tail vbn vss] [part gm_pbs 1 pb vbn vss]]] \
-    [list pair ptap [list [dummy gm_in] $gm_pair_a $gm_pair_b $gm_pair_b $gm_pair_a [dummy gm_in]] left] \
+    [list tail_a ptap [list $gm_tail $gm_tail]] \
+    [list tail_b ptap [list $gm_tail $gm_tail]] \
+    [list tail_c ptap [list $gm_tail $gm_tail [part gm_pbs 1 pbt vbn vss]]] \
+    [list pair ptap [list [part gm_pbr 1 pb inp pbt] [part gm_pbr 1 pb inn pbt] \
+        [dummy gm_in] $gm_pair_a $gm_pair_b $gm_pair_b $gm_pair_a [dummy gm_in]] left] \
     [list cascode ptap [list $gm_cas_a $gm_cas_b $gm_cas_b $gm_cas_a]] \
     [list load_a nwell [list $gm_load_a $gm_load_b]] \
     [list load_b nwell [list $gm_load_b $gm_load_a]] \
@@ -160,11 +166,17 @@ set g6_cas_a [part g6_cas 2 n4n vcn g6dp]
 set g6_cas_b [part g6_cas 2 n4p vcn g6dn]
 set g6_load_a [part g6_load 2 n4n g6pb vdd]
 set g6_load_b [part g6_load 2 n4p g6pb vdd]
+set g6_ta [part g6_tail 2 g6ta vbn vss]
+set g6_tb [part g6_tail 2 g6tb vbn vss]
 set g6 [draw_cell g6 [list \
-    [list tail ptap [list [part g6_tail 1 g6ta vbn vss] [part g6_tail 1 g6tb vbn vss] \
-        [part g6_pbs 1 g6pb vbn vss]]] \
+    [list tail_a ptap [list $g6_ta]] \
+    [list tail_b ptap [list $g6_tb]] \
+    [list tail_c ptap [list $g6_tb]] \
+    [list tail_d ptap [list $g6_ta [part g6_pbs 1 g6pt vbn vss]]] \
     [list pair ptap [list [dummy g6_in] $g6_a1 $g6_a2 $g6_a2 $g6_a1 [dummy g6_in] \
-        [dummy g6_in] $g6_b1 $g6_b2 $g6_b2 $g6_b1 [dummy g6_in]]] \
+        [dummy g6_in] $g6_b1 $g6_b2 $g6_b2 $g6_b1 [dummy g6_in] \
+        [part g6_pbr 1 g6pb in3p g6pt] [part g6_pbr 1 g6pb in3n g6pt] \
+        [part g6_pbr 1 g6pb n3n g6pt] [part g6_pbr 1 g6pb n3p g6pt]]] \
     [list cascode ptap [list $g6_cas_a $g6_cas_b $g6_cas_b $g6_cas_a]] \
     [list load_a nwell [list $g6_load_a $g6_load_b]] \
     [list load_b nwell [list $g6_load_b $g6_load_a]] \
