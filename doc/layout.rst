@@ -2,31 +2,64 @@ Drawn gyrator core
 ==================
 
 The gyrator core (g6, g7, g8, C3 and node 4) is drawn by ``layout/gyrator.tcl`` from the kit's
-Magic device generators, with helpers in ``layout/devices.tcl``. Every device size sits in one
-table at the top of the script. ``make layout`` writes ``build/layout/gyrator.gds``, runs the
-project's own rule measure on it and plots it; ``make plots`` renews ``doc/gyrator.png``.
+Magic device generators. ``layout/devices.tcl`` holds the shared helpers: a device from the kit's
+generator, its placement, the via stacks from a contact column or gate strap to a track, a tap
+strip, a wire and a port label. ``make layout`` writes ``build/layout/gyrator.gds``, runs the
+project's own rule measure on it and plots it, and ``make plots`` renews ``doc/gyrator.png``.
 
 .. image:: gyrator.png
+
+The drawn core is 250.6 um by 207.9 um (52,100 um\ :sup:`2`).
+
+Layout script
+-------------
+
+The script begins with three tables: the device sizes from the schematics, the Metal5 buses of the
+top cell with their heights and the cell spines they join, and the origins of g6, g7 and g8. Each
+row of a cell is then one call of ``row`` with its well, the left end and centre line of its
+devices, the height of its tap strip and the height of every Metal3 track below and above it.
+Devices in a row stand 0.6 um apart. Every contact column drops to its net's track below the row,
+or rises to the track above where the net has none below, and every gate rises to its track
+above. ``spines`` then runs each track to its net's Metal4 spine at the x given for that net, and
+each spine over its tracks and on to its buses.
+
+A device entry names the net of its outer contact columns first (the first, third and further
+from the left), so you can read from the row which net gets the inner, shorter columns. When you
+change a size, check the row's width and height in the script's progress lines (``layout:   row
+...``) against the tracks and spines beside it, because nothing moves on its own.
 
 Floorplan
 ---------
 
 g6 sits on the left. g7 and g8 are one gm cell placed twice, side by side in one orientation, so
 the gain at f0, which holds g8/g7, sees matched cells. Every input pair (g6's two included) is
-drawn ABBA with a dummy finger at each end. Each side of C3 is a 2 x 2 array of 28.85 um MIM
-cells, and the two arrays sit side by side under the transistors. A substrate tie strip runs under
-every row. Each port is labelled on Metal5 in the top cell.
+drawn ABBA with a dummy finger at each end. The gm cell's tail stands in six parts of eight
+fingers over three rows, and g6's two tails in 16-finger halves over four rows. The gm cell's
+load bias pair (xpbr1, xpbr2) stands at the left end of the input pair's row, and g6's four load
+bias devices (xg6r1 to xg6r4) at the right end of its pair row. Each side of C3 is a 2 x 2 array
+of 28.85 um MIM cells, and the two arrays sit side by side under the transistors. A substrate or
+N-well tap strip runs under every row. Each port is labelled on Metal5 in the top cell.
 
 Node 4
 ------
 
 Node 4's capacitance sets the resonance with the gyrator's inductance, so n4p and n4n take the
-tracks next to the devices, a wider pitch, one Via1 a contact column, and buses on g7's and g8's
-input tracks. In the kit's extraction most of a line's capacitance is fringe to the substrate and
-the N-wells, so the length of node 4's metal matters and its spacing hardly does. In the gyrator
-testbench at tt, the extracted core's node 4 carries 127.0 fF a side against the schematic's
-102.3 fF, so wiring and drawn junctions add about 25 fF (gyrator sign-off run of commit a81d2a8
-and a schematic run of the same core).
+tracks next to the devices at a 2.5 um pitch, spines 3 um apart, one Via1 a contact column, short
+contact columns on g6's drains, and buses on g7's and g8's input tracks. In the kit's extraction
+most of a line's capacitance is fringe to the substrate and the N-wells, so the length of node 4's
+metal matters and its spacing hardly does. The extracted netlist gives node 4 22.3 fF of
+wiring capacitance on n4p and 24.1 fF on n4n, 4.9 fF of it between the two. The gyrator
+testbench gives the extracted core these figures (gyrator sign-off run of commit b345d2f):
+
+======= ====================== ===============
+Corner  Node 4 a side (fF)     Resonance (MHz)
+======= ====================== ===============
+tt      148.8                  129.0
+ff_hot  167.2                  117.1
+======= ====================== ===============
+
+At ss_cold and ss_hot the testbench's trim search ended at code 14 without an f0 between 4 and
+25 MHz, so that run gave no figures.
 
 Kit rules measured by the project
 ---------------------------------
@@ -46,5 +79,8 @@ Traps met
 * Magic's generators take ``w`` per finger in um, and a value written as ``2u`` is read as 2e-6 um.
 * Magic's ``cap_cmim`` generator limits a side to 30 um, so C3 is an array. Magic's own DRC reports
   MIM.e at the generator's tabs, and the kit's KLayout deck passes the same cell.
+* At L of 0.4 um and less, a Metal2 stripe rising from a contact column comes 0.19 um from a gate
+  stripe over the neighbouring gate (M2.b asks 0.21 um). A device with a rising column therefore
+  lifts its gate over its first column that drops.
 * Magic exits 0 after a script error, so ``make layout`` removes ``build/layout`` first and fails
   when no GDS appears.
