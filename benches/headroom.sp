@@ -8,6 +8,7 @@
 * @headroom xbq.xg2.xload1
 * @headroom xbq.xg2.xtune1
 * @headroom xbq.xg2.xpbd
+* @headroom xbq.xg2.xpbr1
 * @headroom xbq.xg2.xpbs
 * @headroom xbq.xgyr.xg6ta
 * @headroom xbq.xgyr.xg6a1
@@ -17,6 +18,7 @@
 * @headroom xbq.xgyr.xg6l1
 * @headroom xbq.xgyr.xg6u1
 * @headroom xbq.xgyr.xg6pd
+* @headroom xbq.xgyr.xg6r1
 * @headroom xbq.xgyr.xg6ps
 * @headroom xbq.xgyr.xg7.xtail
 * @headroom xbq.xgyr.xg7.xin1
@@ -24,6 +26,7 @@
 * @headroom xbq.xgyr.xg7.xload1
 * @headroom xbq.xgyr.xg7.xtune1
 * @headroom xbq.xgyr.xg7.xpbd
+* @headroom xbq.xgyr.xg7.xpbr1
 * @headroom xbq.xgyr.xg7.xpbs
 * @headroom xbq.xcm2.xtp
 * @headroom xbq.xcm2.xsp1
@@ -45,6 +48,9 @@
 * @headroom xbias.xb1f
 * @headroom xbias.xb2f
 * @headroom xbias.xn_f
+* @headroom xbias.xnr_f
+* @headroom xbias.xp5u
+* @headroom xbias.xrep
 
 .include frontend.inc
 

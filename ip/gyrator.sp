@@ -27,18 +27,25 @@ xg6c2 n4p vcn g6dn vss sg13_lv_nmos w=24u l=0.4u ng=4
 * Three quarters of each load on a fixed bias, one quarter on the common-mode loop. The gm cell's
 * 24u/2u a unit would put three times the drains on node 4, so g6 keeps 64u a side at L=1u,
 * which still leaves 50 mV at ss, 105 C, 1.08 V.
-xg6l1 n4n g6pb vdd vdd sg13_lv_pmos w=48u l=1u ng=6
-xg6l2 n4p g6pb vdd vdd sg13_lv_pmos w=48u l=1u ng=6
+xg6l1 n4n g6pa vdd vdd sg13_lv_pmos w=24u l=1u ng=3
+xg6l2 n4p g6pa vdd vdd sg13_lv_pmos w=24u l=1u ng=3
+xg6l3 n4n g6pb vdd vdd sg13_lv_pmos w=24u l=1u ng=3
+xg6l4 n4p g6pb vdd vdd sg13_lv_pmos w=24u l=1u ng=3
 xg6u1 n4n cm4g vdd vdd sg13_lv_pmos w=16u l=1u ng=2
 xg6u2 n4p cm4g vdd vdd sg13_lv_pmos w=16u l=1u ng=2
 * fixed load bias
-* a half cell as in the gm cell, its pair device split in four on the inputs of both pairs
-xg6pd g6pb g6pb vdd vdd sg13_lv_pmos w=8u l=1u ng=1
-xg6r1 g6pb in3p g6pt vss sg13_lv_nmos w=0.6u l=0.4u ng=1
-xg6r2 g6pb in3n g6pt vss sg13_lv_nmos w=0.6u l=0.4u ng=1
-xg6r3 g6pb n3n g6pt vss sg13_lv_nmos w=0.6u l=0.4u ng=1
-xg6r4 g6pb n3p g6pt vss sg13_lv_nmos w=0.6u l=0.4u ng=1
-xg6ps g6pt vbn vss vss sg13_lv_nmos w=24u l=2u ng=4
+* Half cells as in the gm cell, one for each pair, each on its own pair's inputs and each biasing
+* the half of the fixed loads that its pair's current flows through. With one half cell for both
+* pairs a low node 3 starved the second pair's tail while its share of the loads stayed on, and
+* node 4 rose and held node 3 down through g7.
+xg6pda g6pa g6pa vdd vdd sg13_lv_pmos w=8u l=1u ng=1
+xg6ra1 g6pa in3p g6pta vss sg13_lv_nmos w=1.2u l=0.4u ng=1
+xg6ra2 g6pa in3n g6pta vss sg13_lv_nmos w=1.2u l=0.4u ng=1
+xg6psa g6pta vbn vss vss sg13_lv_nmos w=24u l=2u ng=4
+xg6pdb g6pb g6pb vdd vdd sg13_lv_pmos w=8u l=1u ng=1
+xg6rb1 g6pb n3n g6ptb vss sg13_lv_nmos w=1.2u l=0.4u ng=1
+xg6rb2 g6pb n3p g6ptb vss sg13_lv_nmos w=1.2u l=0.4u ng=1
+xg6psb g6ptb vbn vss vss sg13_lv_nmos w=24u l=2u ng=4
 
 * g7 and g8
 * At 1.5 units of current each tail carries the 45 uA that C3 takes at 40 MHz with margin. L=0.35u
