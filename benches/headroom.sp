@@ -16,10 +16,11 @@
 * @headroom xbq.xgyr.xg6b1
 * @headroom xbq.xgyr.xg6c1
 * @headroom xbq.xgyr.xg6l1
+* @headroom xbq.xgyr.xg6l3
 * @headroom xbq.xgyr.xg6u1
-* @headroom xbq.xgyr.xg6pd
-* @headroom xbq.xgyr.xg6r1
-* @headroom xbq.xgyr.xg6ps
+* @headroom xbq.xgyr.xg6pda
+* @headroom xbq.xgyr.xg6rb1
+* @headroom xbq.xgyr.xg6psb
 * @headroom xbq.xgyr.xg7.xtail
 * @headroom xbq.xgyr.xg7.xin1
 * @headroom xbq.xgyr.xg7.xcas1
@@ -38,6 +39,7 @@
 * @headroom xbq.xcm2.xmo
 * @headroom xbq.xcm2.xsource
 * @headroom xbq.xcm2.xmd
+* @headroom xbq.xcm2.xmdd
 * @headroom xbias.xp1f
 * @headroom xbias.xp2f
 * @headroom xbias.xp3f
@@ -50,13 +52,14 @@
 * @headroom xbias.xn_f
 * @headroom xbias.xnr_f
 * @headroom xbias.xp5u
+* @headroom xbias.xp6u
 * @headroom xbias.xrep
 
 .include frontend.inc
 
 * source, 1 kOhm a pin at the core's common mode
-vsp sp 0 dc {vcore} ac 0.5
-vsn sn 0 dc {vcore} ac -0.5
+vsp sp vcore dc 0 ac 0.5
+vsn sn vcore dc 0 ac -0.5
 rsp sp in3p 1k
 rsn sn in3n 1k
 

@@ -4,7 +4,7 @@
 * on the node through out, a diode. A proportional path and an integrating path share that diode.
 * The integrator is kept slow, with its zero placed low against the node's own common-mode pole,
 * because an amplifier whose zero sat well above that pole held start-up in a limit cycle.
-.subckt cmamp vdd vss inp inn vcm out vbn ws=8u ls=1u wi=2u li=1u ciw=40u np=1
+.subckt cmamp vdd vss inp inn vcm out vbn ws=8u ls=1u wi=4u li=1u ciw=40u np=1
 
 * proportional sense pairs
 * Each side of the node faces vcm in a pair of its own, so the gates sense the common mode and
@@ -38,8 +38,8 @@ xitp itailp vbn vss vss sg13_lv_nmos w=6u l=2u ng=1
 xitn itailn vbn vss vss sg13_lv_nmos w=6u l=2u ng=1
 
 * integrator mirror and capacitor
-xmi isum isum vdd vdd sg13_lv_pmos w=2u l=2u ng=1
-xmo int isum vdd vdd sg13_lv_pmos w=2u l=2u ng=1
+xmi isum isum vdd vdd sg13_lv_pmos w=8u l=2u ng=2
+xmo int isum vdd vdd sg13_lv_pmos w=8u l=2u ng=2
 xci int vss cap_cmim w={ciw} l={ciw}
 
 * integral source on out

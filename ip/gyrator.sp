@@ -21,8 +21,8 @@ xg6tb g6tb vbn vss vss sg13_lv_nmos w=192u l=2u ng=32
 * Both pairs sum below one cascode, so node 4 sees one cell's drains (eight units). The cascode
 * keeps node 4's conductance under a tenth of the uncascoded 54 uS, and its width holds its drains
 * on node 4 near the first cut's.
-xg6c1 n4n vcn g6dp vss sg13_lv_nmos w=24u l=0.4u ng=4
-xg6c2 n4p vcn g6dn vss sg13_lv_nmos w=24u l=0.4u ng=4
+xg6c1 n4n vcn g6dp vss sg13_lv_nmos w=48u l=0.4u ng=8
+xg6c2 n4p vcn g6dn vss sg13_lv_nmos w=48u l=0.4u ng=8
 * loads
 * Three quarters of each load on a fixed bias, one quarter on the common-mode loop. The gm cell's
 * 24u/2u a unit would put three times the drains on node 4, so g6 keeps 64u a side at L=1u,
@@ -48,10 +48,11 @@ xg6rb2 g6pb n3p g6ptb vss sg13_lv_nmos w=1.2u l=0.4u ng=1
 xg6psb g6ptb vbn vss vss sg13_lv_nmos w=24u l=2u ng=4
 
 * g7 and g8
-* At 1.5 units of current each tail carries the 45 uA that C3 takes at 40 MHz with margin. L=0.35u
-* halves their gate area on node 4 at the same gm.
-xg7 vdd vss n4p n4n n3p n3n vbn vcn cm3g gmcell units=4 strong=1 lin=0.35u
-xg8 vdd vss n4p n4n o2p o2n vbn vcn cm2g gmcell units=4 strong=1 lin=0.35u
+* Six units, so each tail carries the 45 uA that C3 takes at 40 MHz with margin, at the
+* reference density, whose tails keep their Vds. Four units at 1.5 times the current put their
+* tails 44 mV lower, into triode at ss, 105 C, 1.08 V. L=0.35u keeps their gates on node 4 small.
+xg7 vdd vss n4p n4n n3p n3n vbn vcn cm3g gmcell units=6 strong=0 lin=0.35u
+xg8 vdd vss n4p n4n o2p o2n vbn vcn cm2g gmcell units=6 strong=0 lin=0.35u
 
 * C3
 * 5 pF a side to ground, 57.7 um square at 1.5 fF/um2
