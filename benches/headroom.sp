@@ -53,6 +53,7 @@
 * @headroom xbias.xnr_f
 * @headroom xbias.xp5u
 * @headroom xbias.xp6u
+* @headroom xbias.xvsk
 * @headroom xbias.xrep
 
 .include frontend.inc

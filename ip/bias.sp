@@ -7,7 +7,7 @@
 * a resistance ratio of 1.045 gives f0 steps of 3.5 to 3.9 % and the range reaches from code 14
 * at ss to code 3 at ff. rmid puts the filter's mid-scale f0 near 10 MHz at typical.
 .subckt bias vdd vss trim3 trim2 trim1 trim0 vbn_f vbn_u vcm vcn
-+ rmid=6.63k ratio=1.045 rs=15.5k rc=10.5k
++ rmid=6.63k ratio=1.045 rs=15.5k rc=9.2k
 * rppd w=4u segments, lengths from R = 64.8 ohm/um * l + 17.5 ohm at typical
 * W=4u keeps the head resistance of the 16 segments near 4 % of the mid tap.
 .param sheet=64.806 head=17.5
@@ -213,13 +213,16 @@ xcrun run vss cap_cmim w=20u l=20u
 * A pair device at the twin's unit current sits on rs, so vcm is a pair's Vgs over the tails'
 * Vds and follows the devices, not the supply. The tails then keep about 0.2 V at typical and the
 * loads keep the rest. A second copy of the leg carries rc on top, so vcn sits over vcm by the
-* pair's Vdsat and 50 mV. vcn has its own leg because its source leaves under 0.2 V at 1.08 V
-* and 105 C and loses current there, which in one leg with vcm starved every tail. The legs run
-* from the twin, whose current does not move with the code.
+* pair's Vdsat and 50 mV. vcn has its own leg, because its source has under 0.2 V at 1.08 V and
+* 105 C: in one leg with vcm it lost current there and starved every tail. The source is a wide
+* pmos of a local mirror at a tenth of the twin's density, which keeps it saturated there. The
+* legs run from the twin, whose current does not move with the code.
 xp5u vcm pg_u vdd vdd sg13_lv_pmos w=32u l=4u ng=2
 xrep vcm vcm vst vss sg13_lv_nmos w=2.4u l=0.4u ng=1
 xrs vst vss vss rppd w=1u l={(rs/4-head)/sheet*1u}
-xp6u vcn pg_u vdd vdd sg13_lv_pmos w=32u l=4u ng=2
+xvsk vpd vbn_u vss vss sg13_lv_nmos w=4u l=1u ng=1
+xvpd vpd vpd vdd vdd sg13_lv_pmos w=128u l=1u ng=8
+xp6u vcn vpd vdd vdd sg13_lv_pmos w=128u l=1u ng=8
 xrc vcn vcmc vss rppd w=1u l={(rc/4-head)/sheet*1u}
 xrepc vcmc vcmc vstc vss sg13_lv_nmos w=2.4u l=0.4u ng=1
 xrsc vstc vss vss rppd w=1u l={(rs/4-head)/sheet*1u}
