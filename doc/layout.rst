@@ -9,7 +9,7 @@ project's own rule measure on it and plots it, and ``make plots`` renews ``doc/g
 
 .. image:: gyrator.png
 
-The drawn core is 250.6 um by 207.9 um (52,100 um\ :sup:`2`).
+The drawn core is 250.6 um by 204.4 um (51,200 um\ :sup:`2`).
 
 Layout script
 -------------
@@ -35,10 +35,17 @@ g6 sits on the left. g7 and g8 are one gm cell placed twice, side by side in one
 the gain at f0, which holds g8/g7, sees matched cells. Every input pair (g6's two included) is
 drawn ABBA with a dummy finger at each end. The gm cell's tail stands in six parts of eight
 fingers over three rows, and g6's two tails in 16-finger halves over four rows. The gm cell's
-load bias pair (xpbr1, xpbr2) stands at the left end of the input pair's row, and g6's four load
-bias devices (xg6r1 to xg6r4) at the right end of its pair row. Each side of C3 is a 2 x 2 array
-of 28.85 um MIM cells, and the two arrays sit side by side under the transistors. A substrate or
-N-well tap strip runs under every row. Each port is labelled on Metal5 in the top cell.
+load bias pair (xpbr1, xpbr2) stands at the left end of the input pair's row. Each side of C3
+is a 2 x 2 array of 28.85 um MIM cells, and the two arrays sit side by side under the
+transistors. A substrate or N-well tap strip runs under every row. Each port is labelled on
+Metal5 in the top cell.
+
+g6 has a load bias half cell for each input pair. The four pair devices (xg6ra1, xg6ra2, xg6rb1,
+xg6rb2) stand at the right end of the pair row, and the two tail devices (xg6psa, xg6psb) at the
+right ends of the two upper tail rows, each joined to its pair devices by a short spine over
+them. Each load row holds one half cell's diode (xg6pda or xg6pdb) and the two loads on its gate,
+one on each side of node 4. The two rows are crossed, so n4p and n4n each get one load of each
+half cell and the same drains.
 
 Node 4
 ------
@@ -47,9 +54,10 @@ Node 4's capacitance sets the resonance with the gyrator's inductance, so n4p an
 tracks next to the devices at a 2.5 um pitch, spines 3 um apart, one Via1 a contact column, short
 contact columns on g6's drains, and buses on g7's and g8's input tracks. In the kit's extraction
 most of a line's capacitance is fringe to the substrate and the N-wells, so the length of node 4's
-metal matters and its spacing hardly does. The extracted netlist gives node 4 22.3 fF of
-wiring capacitance on n4p and 24.1 fF on n4n, 4.9 fF of it between the two. The gyrator
-testbench gives the extracted core these figures (gyrator sign-off run of commit b345d2f):
+metal matters and its spacing hardly does. The extracted netlist gives node 4 22.2 fF of
+wiring capacitance on n4p and 24.0 fF on n4n, 4.9 fF of it between the two. The gyrator
+testbench gave the extracted core these figures before g6 took two load bias half cells
+(gyrator sign-off run of commit b345d2f, with 22.3 fF and 24.1 fF of wiring):
 
 ======= ====================== ===============
 Corner  Node 4 a side (fF)     Resonance (MHz)

@@ -14,10 +14,10 @@ set size {
     g6_in   {sg13_lv_nmos 9.6 0.4 4}
     g6_tail {sg13_lv_nmos 192 2 32}
     g6_cas  {sg13_lv_nmos 24 0.4 4}
-    g6_load {sg13_lv_pmos 48 1 6}
+    g6_load {sg13_lv_pmos 24 1 3}
     g6_tune {sg13_lv_pmos 16 1 2}
     g6_pbd  {sg13_lv_pmos 8 1 1}
-    g6_pbr  {sg13_lv_nmos 0.6 0.4 1}
+    g6_pbr  {sg13_lv_nmos 1.2 0.4 1}
     g6_pbs  {sg13_lv_nmos 24 2 4}
 }
 
@@ -116,9 +116,11 @@ proc row {name well x y tap_y below above items} {
 
         # Gate, over the first gate. A column that rises beside it would come within
         # M2.b of the gate's stripe at short L, so then the gate rises over the first
-        # column that drops instead.
+        # column that drops instead. A device whose columns all rise keeps its own
+        # stripe, which only g6's diodes do, at L of 1 um.
         set middle [expr {$origin_x + [dict get $device gate_x]}]
-        if {[llength $drop_x] < [llength [dict get $device columns]]} {
+        set drops [llength $drop_x]
+        if {$drops > 0 && $drops < [llength [dict get $device columns]]} {
             set middle [lindex $drop_x 0]
         }
         lassign [dict get $device strap] gx1 gy1 gx2 gy2
@@ -160,11 +162,8 @@ proc spines {cell spines ports} {
         lassign $track net y x1 x2
         if {[dict exists $spines $net]} {
             set x [dict get $spines $net]
-            if {$x < $x1} {
-                set x1 $x
-            } else {
-                set x2 [expr {$x + 0.3}]
-            }
+            set x1 [expr {min($x1, $x)}]
+            set x2 [expr {max($x2, $x + 0.3)}]
             layout::via 3 $x [expr {$y + 0.05}] [expr {$x + 0.3}] [expr {$y + 0.25}]
             dict lappend heights $net $y [expr {$y + 0.3}]
         }
@@ -256,37 +255,49 @@ set g6_b1 [part g6_in 2 g6dp n3n g6tb]
 set g6_b2 [part g6_in 2 g6dn n3p g6tb]
 set g6_cas_a [part g6_cas 2 g6dp vcn n4n 20]
 set g6_cas_b [part g6_cas 2 g6dn vcn n4p 20]
-set g6_load_a [part g6_load 2 n4n g6pb vdd 20]
-set g6_load_b [part g6_load 2 n4p g6pb vdd 20]
+
+# Loads and load bias by half cell: a on g6pa, b on g6pb
+set g6_l1 [part g6_load 1 n4n g6pa vdd 20]
+set g6_l2 [part g6_load 1 n4p g6pa vdd 20]
+set g6_l3 [part g6_load 1 n4n g6pb vdd 20]
+set g6_l4 [part g6_load 1 n4p g6pb vdd 20]
+set g6_pda [part g6_pbd 1 g6pa g6pa vdd]
+set g6_pdb [part g6_pbd 1 g6pb g6pb vdd]
 
 row tail_a ptap 10.42 7.075 0.0 {g6ta 3.0 vss 2.0} {vbn 10.85} [list $g6_ta]
 row tail_b ptap 10.42 19.725 12.65 {g6tb 15.65 vss 14.65} {vbn 23.5} [list $g6_tb]
-row tail_c ptap 10.42 32.375 25.3 {g6tb 28.3 vss 27.3} {vbn 36.15} [list $g6_tb]
-row tail_d ptap 0.0 46.025 37.95 {g6ta 41.95 vss 40.95 g6pt 39.95} {vbn 49.8} \
-    [list $g6_ta [part g6_pbs 1 g6pt vbn vss]]
+row tail_c ptap 0.0 32.375 25.3 {g6tb 28.3 vss 27.3 g6ptb 26.3} {vbn 36.15} \
+    [list $g6_tb [part g6_pbs 1 g6ptb vbn vss]]
+row tail_d ptap 0.0 46.025 37.95 {g6ta 41.95 vss 40.95 g6pta 39.95} {vbn 49.8} \
+    [list $g6_ta [part g6_pbs 1 g6pta vbn vss]]
+
+# The half cells' tails share the lowest track, each over its own two devices
 row pair ptap 16.28 61.875 51.6 \
-    {vss 59.6 g6dp 58.6 g6ta 57.6 g6dn 56.6 g6tb 55.6 g6pb 54.6 g6pt 53.6} \
+    {vss 59.6 g6dp 58.6 g6ta 57.6 g6dn 56.6 g6tb 55.6 g6pb 54.6 g6pa 53.6 g6pta 52.6 \
+        g6ptb 52.6} \
     {vss 63.85 in3p 64.85 in3n 65.85 n3n 66.85 n3p 67.85} \
     [list [dummy g6_in] $g6_a1 $g6_a2 $g6_a2 $g6_a1 [dummy g6_in] \
         [dummy g6_in] $g6_b1 $g6_b2 $g6_b2 $g6_b1 [dummy g6_in] \
-        [part g6_pbr 1 g6pb in3p g6pt] [part g6_pbr 1 g6pb in3n g6pt] \
-        [part g6_pbr 1 g6pb n3n g6pt] [part g6_pbr 1 g6pb n3p g6pt]]
+        [part g6_pbr 1 g6pa in3p g6pta] [part g6_pbr 1 g6pa in3n g6pta] \
+        [part g6_pbr 1 g6pb n3n g6ptb] [part g6_pbr 1 g6pb n3p g6ptb]]
 row cascode ptap 39.56 78.225 69.65 {n4n 74.15 n4p 71.65} {vcn 82.0 g6dp 83.0 g6dn 84.0} \
     [list $g6_cas_a $g6_cas_b $g6_cas_b $g6_cas_a]
-row load_a nwell 38.08 95.505 85.8 {n4n 90.3 n4p 87.8} {g6pb 100.28 vdd 101.28} \
-    [list $g6_load_a $g6_load_b]
-row load_b nwell 38.08 112.785 103.08 {n4p 107.58 n4n 105.08} {g6pb 117.56 vdd 118.56} \
-    [list $g6_load_b $g6_load_a]
-row tune nwell 37.94 133.565 120.36 {n4n 128.36 n4p 125.86 g6pb 123.36} \
-    {g6pb 138.34 cm4g 139.34 vdd 140.34} \
-    [list [part g6_pbd 1 g6pb g6pb vdd] [part g6_tune 1 vdd cm4g n4n 20] \
-        [part g6_tune 1 vdd cm4g n4p 20]]
 
-# Node 4's spines stand 3 um apart on the right, the others 2 um apart on the left
+# Each load row holds one half cell's diode and its two loads, crossed between the rows
+row load_a nwell 35.18 95.505 85.8 {n4n 90.3 n4p 87.8} {g6pa 100.28 vdd 101.28} \
+    [list $g6_pda $g6_l1 $g6_l2]
+row load_b nwell 35.18 112.785 103.08 {n4p 107.58 n4n 105.08} {g6pb 117.56 vdd 118.56} \
+    [list $g6_pdb $g6_l4 $g6_l3]
+row tune nwell 40.84 131.065 120.36 {n4n 125.86 n4p 123.36} {cm4g 135.84 vdd 136.84} \
+    [list [part g6_tune 1 vdd cm4g n4n 20] [part g6_tune 1 vdd cm4g n4p 20]]
+
+# Node 4's spines stand 3 um apart on the right, the others 2 um apart on the left.
+# The half cells' tails keep short spines over their own devices.
 set spine_x(g6) {
     n4p 50.3 n4n 53.3
     vss -1.8 vdd -3.8 in3p -5.8 in3n -7.8 n3p -9.8 n3n -11.8 vbn -13.8 vcn -15.8
-    cm4g -17.8 g6dn -19.8 g6dp -21.8 g6pb -23.8 g6pt -25.8 g6ta -27.8 g6tb -29.8
+    cm4g -17.8 g6dn -19.8 g6dp -21.8 g6pb -23.8 g6pa -25.8 g6ta -27.8 g6tb -29.8
+    g6pta 44.0 g6ptb 47.0
 }
 spines g6 $spine_x(g6) {n4p n4n vss vdd in3p in3n n3p n3n vbn vcn cm4g}
 
