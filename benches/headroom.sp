@@ -54,6 +54,7 @@
 * @headroom xbias.xp5u
 * @headroom xbias.xp6u
 * @headroom xbias.xvsk
+* @headroom xbias.xvsc
 * @headroom xbias.xrep
 
 .include frontend.inc

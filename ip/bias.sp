@@ -215,12 +215,15 @@ xcrun run vss cap_cmim w=20u l=20u
 * loads keep the rest. A second copy of the leg carries rc on top, so vcn sits over vcm by the
 * pair's Vdsat and 50 mV. vcn has its own leg, because its source has under 0.2 V at 1.08 V and
 * 105 C: in one leg with vcm it lost current there and starved every tail. The source is a wide
-* pmos of a local mirror at a tenth of the twin's density, which keeps it saturated there. The
-* legs run from the twin, whose current does not move with the code.
+* pmos of a local mirror at a tenth of the twin's density, which keeps it saturated there. Its
+* sink is cascoded from vcm, because at the supply's Vds it carried 15 % more at 1.32 V and put
+* the cascodes into triode at ff, 105 C. The legs run from the twin, whose current does not move
+* with the code.
 xp5u vcm pg_u vdd vdd sg13_lv_pmos w=32u l=4u ng=2
 xrep vcm vcm vst vss sg13_lv_nmos w=2.4u l=0.4u ng=1
 xrs vst vss vss rppd w=1u l={(rs/4-head)/sheet*1u}
-xvsk vpd vbn_u vss vss sg13_lv_nmos w=4u l=1u ng=1
+xvsk vsk vbn_u vss vss sg13_lv_nmos w=4u l=1u ng=1
+xvsc vpd vcm vsk vss sg13_lv_nmos w=4u l=0.5u ng=1
 xvpd vpd vpd vdd vdd sg13_lv_pmos w=128u l=1u ng=8
 xp6u vcn vpd vdd vdd sg13_lv_pmos w=128u l=1u ng=8
 xrc vcn vcmc vss rppd w=1u l={(rc/4-head)/sheet*1u}

@@ -31,7 +31,7 @@ xgyr vdd vss in3p in3n n4p n4n n3p n3n out2p out2n vbn vcn cm2g cm3g cm4g gyrato
 xcm1 vdd vss out1p out1n vcm cm1c vbn cmamp ws=4u ciw=65u np=2
 xcm2 vdd vss out2p out2n vcm cm2c vbn cmamp ws={node2_ws} ciw={node2_ciw} np=2
 xcm3 vdd vss n3p n3n vcm cm3c vbn cmamp ws=8u np=2
-xcm4 vdd vss n4p n4n vcm cm4c vbn cmamp ws=2.8u ls=0.35u wi=1.4u li=0.35u ciw=55u
+xcm4 vdd vss n4p n4n vcm cm4c vbn cmamp ws=2.8u ls=0.35u wi=1.4u li=0.35u ciw=55u np=2 nd=1
 
 * C1 and C2
 * 2.375 pF halves with opposite plates, so both sides carry the same plate parasitic. Each side

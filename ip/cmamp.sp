@@ -4,7 +4,7 @@
 * on the node through out, a diode. A proportional path and an integrating path share that diode.
 * The integrator is kept slow, with its zero placed low against the node's own common-mode pole,
 * because an amplifier whose zero sat well above that pole held start-up in a limit cycle.
-.subckt cmamp vdd vss inp inn vcm out vbn ws=8u ls=1u wi=4u li=1u ciw=40u np=1
+.subckt cmamp vdd vss inp inn vcm out vbn ws=8u ls=1u wi=4u li=1u ciw=40u np=1 nd=0
 
 * proportional sense pairs
 * Each side of the node faces vcm in a pair of its own, so the gates sense the common mode and
@@ -19,7 +19,7 @@ xsr2 out vcm tailn vss sg13_lv_nmos w={ws} l={ls} ng=1
 * sense side diode
 * A copy of the output diode, so both devices of each pair see the same Vds. With the node's
 * side on the supply the short pairs of node 4 held it 37 mV under vcm.
-xmdd side side vdd vdd sg13_lv_pmos w={18u*np} l=2u ng={3*np}
+xmdd side side vdd vdd sg13_lv_pmos w={18u*(np-nd)} l=2u ng={3*(np-nd)}
 
 * proportional tails
 * a mirror unit each, so the diode's gm puts the pole at out, where every steered load gate of
@@ -52,7 +52,7 @@ xsource out int vdd vdd sg13_lv_pmos w=12u l=2u ng=2
 * A node above vcm takes current from the vcm side and the source adds to out, so out rises and
 * turns the loads down. 18u carries the pairs' unit less the source's share near the density of
 * the cells' fixed load bias, so out rests where the steered loads need it.
-xmd out out vdd vdd sg13_lv_pmos w={18u*np} l=2u ng={3*np}
+xmd out out vdd vdd sg13_lv_pmos w={18u*(np-nd)} l=2u ng={3*(np-nd)}
 
 * estimated wire loads
 cwo out vss 5f
