@@ -1,19 +1,19 @@
 # Gyrator core layout
 
-# Device sizes as in ip/gmcell.sp (units=4 strong=1 lin=0.35u) and ip/gyrator.sp:
+# Device sizes as in ip/gmcell.sp (units=6 strong=0 lin=0.35u) and ip/gyrator.sp:
 # kind, total width (um), length (um), fingers
 set size {
-    gm_in   {sg13_lv_nmos 8.4 0.35 4}
+    gm_in   {sg13_lv_nmos 12.6 0.35 6}
     gm_tail {sg13_lv_nmos 288 2 48}
-    gm_cas  {sg13_lv_nmos 25.6 0.4 4}
+    gm_cas  {sg13_lv_nmos 38.4 0.4 6}
     gm_load {sg13_lv_pmos 108 2 18}
     gm_tune {sg13_lv_pmos 36 2 6}
     gm_pbd  {sg13_lv_pmos 24 2 4}
-    gm_pbr  {sg13_lv_nmos 0.7 0.35 1}
+    gm_pbr  {sg13_lv_nmos 1.05 0.35 1}
     gm_pbs  {sg13_lv_nmos 24 2 4}
     g6_in   {sg13_lv_nmos 9.6 0.4 4}
     g6_tail {sg13_lv_nmos 192 2 32}
-    g6_cas  {sg13_lv_nmos 24 0.4 4}
+    g6_cas  {sg13_lv_nmos 48 0.4 8}
     g6_load {sg13_lv_pmos 24 1 3}
     g6_tune {sg13_lv_pmos 16 1 2}
     g6_pbd  {sg13_lv_pmos 8 1 1}
@@ -195,7 +195,8 @@ proc spines {cell spines ports} {
 set cells {g6 g6 g7 gmcell g8 gmcell}
 
 # gm cell for g7 and g8
-# Input pair and cascodes common-centroid (ABBA) with a dummy at each end of the pair,
+# Input pair and cascodes common-centroid (ABBA, each device in two halves of three
+# fingers) with a dummy at each end of the pair,
 # loads crossed over two rows. The input pair stands at the left, next to its spines,
 # and the tails fill three rows on the right under the spines of the other nets.
 puts "layout: drawing gmcell"
@@ -222,7 +223,7 @@ row pair ptap 0.0 48.075 38.95 \
     {inp 49.9 inn 52.4 vss 54.9} \
     [list [part gm_pbr 1 pb inp pbt] [part gm_pbr 1 pb inn pbt] [dummy gm_in] \
         $gm_pair_a $gm_pair_b $gm_pair_b $gm_pair_a [dummy gm_in]]
-row cascode ptap 40.46 65.975 56.7 {outn 61.7 dp 60.7 outp 59.7 dn 58.7} {vcn 69.95} \
+row cascode ptap 37.34 65.975 56.7 {outn 61.7 dp 60.7 outp 59.7 dn 58.7} {vcn 69.95} \
     [list $gm_cas_a $gm_cas_b $gm_cas_b $gm_cas_a]
 row load_a nwell 4.42 79.955 71.75 {outn 75.75 vdd 74.75 outp 73.75} {pb 83.73} \
     [list $gm_load_a $gm_load_b]
@@ -280,8 +281,10 @@ row pair ptap 16.28 61.875 51.6 \
         [dummy g6_in] $g6_b1 $g6_b2 $g6_b2 $g6_b1 [dummy g6_in] \
         [part g6_pbr 1 g6pa in3p g6pta] [part g6_pbr 1 g6pa in3n g6pta] \
         [part g6_pbr 1 g6pb n3n g6ptb] [part g6_pbr 1 g6pb n3p g6ptb]]
-row cascode ptap 39.56 78.225 69.65 {n4n 74.15 n4p 71.65} {vcn 82.0 g6dp 83.0 g6dn 84.0} \
-    [list $g6_cas_a $g6_cas_b $g6_cas_b $g6_cas_a]
+# n4p's halves take the ends of the row. Its track then reaches one half further,
+# which evens out the 3 um that n4n's spine stands further right.
+row cascode ptap 33.32 78.225 69.65 {n4n 74.15 n4p 71.65} {vcn 82.0 g6dp 83.0 g6dn 84.0} \
+    [list $g6_cas_b $g6_cas_a $g6_cas_a $g6_cas_b]
 
 # Each load row holds one half cell's diode and its two loads, crossed between the rows
 row load_a nwell 35.18 95.505 85.8 {n4n 90.3 n4p 87.8} {g6pa 100.28 vdd 101.28} \
