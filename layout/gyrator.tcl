@@ -196,9 +196,9 @@ set cells {g6 g6 g7 gmcell g8 gmcell}
 
 # gm cell for g7 and g8
 # Input pair and cascodes common-centroid (ABBA, each device in two halves of three
-# fingers) with a dummy at each end of the pair,
-# loads crossed over two rows. The input pair stands at the left, next to its spines,
-# and the tails fill three rows on the right under the spines of the other nets.
+# fingers) with a dummy at each end of the pair, loads crossed over two rows. The
+# input pair stands at the left, next to its spines, and the tails fill three rows on
+# the right under the spines of the other nets.
 puts "layout: drawing gmcell"
 load gmcell -silent
 set tracks {}
