@@ -33,7 +33,9 @@ Floorplan
 
 g6 sits on the left. g7 and g8 are one gm cell placed twice, side by side in one orientation, so
 the gain at f0, which holds g8/g7, sees matched cells. Every input pair (g6's two included) is
-drawn ABBA with a dummy finger at each end. The gm cell's tail stands in six parts of eight
+drawn ABBA with a dummy finger at each end, each device in two halves (three fingers a half in
+the gm cell, two in g6). The cascodes below each pair are drawn ABBA in halves too, and in g6
+n4p's halves take the ends of the row. The gm cell's tail stands in six parts of eight
 fingers over three rows, and g6's two tails in 16-finger halves over four rows. The gm cell's
 load bias pair (xpbr1, xpbr2) stands at the left end of the input pair's row. Each side of C3
 is a 2 x 2 array of 28.85 um MIM cells, and the two arrays sit side by side under the
@@ -54,10 +56,13 @@ Node 4's capacitance sets the resonance with the gyrator's inductance, so n4p an
 tracks next to the devices at a 2.5 um pitch, spines 3 um apart, one Via1 a contact column, short
 contact columns on g6's drains, and buses on g7's and g8's input tracks. In the kit's extraction
 most of a line's capacitance is fringe to the substrate and the N-wells, so the length of node 4's
-metal matters and its spacing hardly does. The extracted netlist gives node 4 22.2 fF of
-wiring capacitance on n4p and 24.0 fF on n4n, 4.9 fF of it between the two. The gyrator
-testbench gave the extracted core these figures before g6 took two load bias half cells
-(gyrator sign-off run of commit b345d2f, with 22.3 fF and 24.1 fF of wiring):
+metal matters and its spacing hardly does. The extracted netlist gives node 4 25.2 fF of
+wiring capacitance on n4p and 26.0 fF on n4n, 5.0 fF of it between the two. n4n's spines stand
+3 um further from the devices than n4p's, and n4p's cascode halves at the ends of g6's cascode
+row make up most of that difference. The gyrator testbench gave the extracted core these figures
+before g6 took two load bias half cells, g7 and g8 six units and g6 its wider cascodes (gyrator
+sign-off run of commit b345d2f, with 22.3 fF and 24.1 fF of wiring), so they no longer describe
+the drawn core:
 
 ======= ====================== ===============
 Corner  Node 4 a side (fF)     Resonance (MHz)
