@@ -22,13 +22,13 @@ xbias_state xbias.kick xbias.run xbias.sense xbias.pg_f xbias.foot_f xbias.sel_f
 evc vc 0 vcm 0 1
 
 * running state of the loops, so the operating point needs no source stepping
-.nodeset v(uop)={0.64*vsup} v(uon)={0.64*vsup} v(ubop)={0.64*vsup} v(ubon)={0.64*vsup}
-+ v(sop)={0.64*vsup} v(son)={0.64*vsup} v(sbop)={0.64*vsup} v(sbon)={0.64*vsup}
-+ v(x4p)={0.64*vsup} v(x4n)={0.64*vsup} v(x3p)={0.64*vsup} v(x3n)={0.64*vsup}
-+ v(x2p)={0.64*vsup} v(x2n)={0.64*vsup} v(y4p)={0.64*vsup} v(y4n)={0.64*vsup}
-+ v(y3p)={0.64*vsup} v(y3n)={0.64*vsup} v(y2p)={0.64*vsup} v(y2n)={0.64*vsup}
-+ v(z4p)={0.64*vsup} v(z4n)={0.64*vsup} v(z3p)={0.64*vsup} v(z3n)={0.64*vsup}
-+ v(z2p)={0.64*vsup} v(z2n)={0.64*vsup}
+.nodeset v(uop)=0.63 v(uon)=0.63 v(ubop)=0.63 v(ubon)=0.63
++ v(sop)=0.63 v(son)=0.63 v(sbop)=0.63 v(sbon)=0.63
++ v(x4p)=0.63 v(x4n)=0.63 v(x3p)=0.63 v(x3n)=0.63
++ v(x2p)=0.63 v(x2n)=0.63 v(y4p)=0.63 v(y4n)=0.63
++ v(y3p)=0.63 v(y3n)=0.63 v(y2p)=0.63 v(y2n)=0.63
++ v(z4p)=0.63 v(z4n)=0.63 v(z3p)=0.63 v(z3n)=0.63
++ v(z2p)=0.63 v(z2n)=0.63
 .nodeset v(cmua)={vsup-0.575} v(cmub)={vsup-0.575} v(cmsa)={vsup-0.575} v(cmsb)={vsup-0.575}
 + v(k1o)={vsup-0.6} v(k2o)={vsup-0.6} v(k3o)={vsup-0.6} v(k4o)={vsup-0.6}
 + v(x2g)={vsup-0.575} v(x3g)={vsup-0.575} v(x4g)={vsup-0.575}
@@ -57,20 +57,20 @@ xcmub vdd 0 ubop ubon vcm cmub vbn cmamp ws=8u ciw=65u
 iubp 0 ubop dc 0 ac 0.5u
 iubn 0 ubon dc 0 ac -0.5u
 
-* strong cell of four units (g7, g8), inputs driven, outputs shorted
+* cell of g7 and g8, inputs driven, outputs shorted
 vsip sip vc dc 0 ac 0.5
 vsin sin vc dc 0 ac -0.5
-xsa vdd 0 sip sin sop son vbn vcn cmsa gmcell units=4 strong=1
+xsa vdd 0 sip sin sop son vbn vcn cmsa gmcell units=6 strong=0 lin=0.35u
 xcmsa vdd 0 sop son vcm cmsa vbn cmamp ws=8u ciw=65u
 vsop sop ssp 0
 vson son ssn 0
 cssp ssp 0 1
 cssn ssn 0 1
 
-* strong cell, inputs held, current into the outputs
+* cell of g7 and g8, inputs held, current into the outputs
 vsbp sbp vc 0
 vsbn sbn vc 0
-xsb vdd 0 sbp sbn sbop sbon vbn vcn cmsb gmcell units=4 strong=1
+xsb vdd 0 sbp sbn sbop sbon vbn vcn cmsb gmcell units=6 strong=0 lin=0.35u
 xcmsb vdd 0 sbop sbon vcm cmsb vbn cmamp ws=8u ciw=65u
 isbp 0 sbop dc 0 ac 0.5u
 isbn 0 sbon dc 0 ac -0.5u
@@ -78,24 +78,24 @@ isbn 0 sbon dc 0 ac -0.5u
 * common-mode amplifiers as placed on nodes 1 to 4, and the one the cell runs use
 vk1p k1p vc dc 0 ac 0.5
 vk1n k1n vc dc 0 ac -0.5
-xk1 vdd 0 k1p k1n vcm k1o vbn cmamp ws=8u ciw=65u
+xk1 vdd 0 k1p k1n vcm k1o vbn cmamp ws=4u ciw=65u np=2
 vk2p k2p vc dc 0 ac 0.5
 vk2n k2n vc dc 0 ac -0.5
-xk2 vdd 0 k2p k2n vcm k2o vbn cmamp ws={node2_ws} ciw={node2_ciw}
+xk2 vdd 0 k2p k2n vcm k2o vbn cmamp ws={node2_ws} ciw={node2_ciw} np=2
 vk3p k3p vc dc 0 ac 0.5
 vk3n k3n vc dc 0 ac -0.5
-xk3 vdd 0 k3p k3n vcm k3o vbn cmamp ws=16u
+xk3 vdd 0 k3p k3n vcm k3o vbn cmamp ws=8u np=2
 vk4p k4p vc dc 0 ac 0.5
 vk4n k4n vc dc 0 ac -0.5
-xk4 vdd 0 k4p k4n vcm k4o vbn cmamp ws=2.8u ls=0.35u wi=1.4u li=0.35u ciw=55u
+xk4 vdd 0 k4p k4n vcm k4o vbn cmamp ws=2.8u ls=0.35u wi=1.4u li=0.35u ciw=55u np=2 nd=1
 
 * gyrator core, in3 driven, nodes 2 to 4 shorted
 vxip xip vc dc 0 ac 0.5
 vxin xin vc dc 0 ac -0.5
 xgx vdd 0 xip xin x4p x4n x3p x3n x2p x2n vbn vcn x2g x3g x4g gyrator
-xcx2 vdd 0 x2p x2n vcm x2g vbn cmamp ws={node2_ws} ciw={node2_ciw}
-xcx3 vdd 0 x3p x3n vcm x3g vbn cmamp ws=16u
-xcx4 vdd 0 x4p x4n vcm x4g vbn cmamp ws=2.8u ls=0.35u wi=1.4u li=0.35u ciw=55u
+xcx2 vdd 0 x2p x2n vcm x2g vbn cmamp ws={node2_ws} ciw={node2_ciw} np=2
+xcx3 vdd 0 x3p x3n vcm x3g vbn cmamp ws=8u np=2
+xcx4 vdd 0 x4p x4n vcm x4g vbn cmamp ws=2.8u ls=0.35u wi=1.4u li=0.35u ciw=55u np=2 nd=1
 vx4p x4p xs4p 0
 vx4n x4n xs4n 0
 cx4p xs4p 0 1
@@ -113,9 +113,9 @@ cx2n xs2n 0 1
 vyip yip vc 0
 vyin yin vc 0
 xgy vdd 0 yip yin y4p y4n y3p y3n y2p y2n vbn vcn y2g y3g y4g gyrator
-xcy2 vdd 0 y2p y2n vcm y2g vbn cmamp ws={node2_ws} ciw={node2_ciw}
-xcy3 vdd 0 y3p y3n vcm y3g vbn cmamp ws=16u
-xcy4 vdd 0 y4p y4n vcm y4g vbn cmamp ws=2.8u ls=0.35u wi=1.4u li=0.35u ciw=55u
+xcy2 vdd 0 y2p y2n vcm y2g vbn cmamp ws={node2_ws} ciw={node2_ciw} np=2
+xcy3 vdd 0 y3p y3n vcm y3g vbn cmamp ws=8u np=2
+xcy4 vdd 0 y4p y4n vcm y4g vbn cmamp ws=2.8u ls=0.35u wi=1.4u li=0.35u ciw=55u np=2 nd=1
 iy4p 0 y4p dc 0 ac 0.5u
 iy4n 0 y4n dc 0 ac -0.5u
 vy3p y3p ys3p 0
@@ -131,9 +131,9 @@ cy2n ys2n 0 1
 vzip zip vc 0
 vzin zin vc 0
 xgz vdd 0 zip zin z4p z4n z3p z3n z2p z2n vbn vcn z2g z3g z4g gyrator
-xcz2 vdd 0 z2p z2n vcm z2g vbn cmamp ws={node2_ws} ciw={node2_ciw}
-xcz3 vdd 0 z3p z3n vcm z3g vbn cmamp ws=16u
-xcz4 vdd 0 z4p z4n vcm z4g vbn cmamp ws=2.8u ls=0.35u wi=1.4u li=0.35u ciw=55u
+xcz2 vdd 0 z2p z2n vcm z2g vbn cmamp ws={node2_ws} ciw={node2_ciw} np=2
+xcz3 vdd 0 z3p z3n vcm z3g vbn cmamp ws=8u np=2
+xcz4 vdd 0 z4p z4n vcm z4g vbn cmamp ws=2.8u ls=0.35u wi=1.4u li=0.35u ciw=55u np=2 nd=1
 iz3p 0 z3p dc 0 ac 0.5u
 iz3n 0 z3n dc 0 ac -0.5u
 vz4p z4p zs4p 0

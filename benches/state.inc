@@ -50,7 +50,7 @@ xbias_state kick run sense pg_f foot_f sel_f d2_f vbc_f sb_f pg_u top_u foot_u d
 * Running state of the input coupling, the comparator and the flag, which is clear
 
 .subckt flag_state in3p in3n vcm3 sidea sideb swing drive cmp qint qint_b wake
-.nodeset v(in3p)={0.64*vsup} v(in3n)={0.64*vsup} v(vcm3)={0.64*vsup}
+.nodeset v(in3p)=0.63 v(in3n)=0.63 v(vcm3)=0.63
 .nodeset v(sidea)={vsup-0.05} v(sideb)=0.66 v(swing)=0 v(drive)={vsup} v(cmp)=0
 .nodeset v(qint)=0 v(qint_b)={vsup} v(wake)=0
 .ends flag_state
