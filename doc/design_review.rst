@@ -247,16 +247,18 @@ testbench at the supply and temperature ends of each process.
      - On ss at 105 C and 1.08 V the cells' tails sit at 0.15 V, the load bias at 0.28 V, the
        common-mode amplifiers rail and the receiver does not wake for the 25 mV tone.
      - serious
-     - Not fixed here. The core is to be redesigned for the range (every device 50 mV beyond
-       saturation at the twelve points).
+     - The core was redesigned for the range: vcm set by a pair device over the tails' Vds,
+       wider tails and loads, W/L 6 pairs. The devices still short of the 50 mV rule are named
+       in the headroom table.
      - every row at ss_hot, and the start figures of the wake testbenches. The misses stand in
        ``signoff/pending``.
    * - gm against 1/R over temperature
      - On tt the trimmed f0 sits 10.4 % under its trim point at 105 C and 1.08 V, against about
        1.2 % from the rppd's own temperature coefficient.
      - serious
-     - Not fixed here. It needs a reference at the cells' own operating point, within the 2.0 %
-       temperature and 0.8 % supply drift.
+     - The cells' pairs run at the reference device's density, with their tails' Vds set by a
+       half cell of their own and the reference's mirror at the tails' Vds. The supply term
+       left (about 2 %) comes from the bias core's current.
      - the row f0 and ``trim.drift_pct`` at the twelve points
    * - CI cost
      - A clean-clone run took 217 CPU-minutes and 35 minutes on 8 cores, 85 % of it in 96
@@ -279,3 +281,63 @@ testbench at the supply and temperature ends of each process.
      - The testbench lists the drawn core alone, and its deck includes the fixture around the
        core from ``ip/`` as schematic.
      - the gyrator configuration's verdict at its four corners
+
+Review of the range redesign
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 34 8 24 16
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Cascode and input pair at ff, 105 C
+     - A cell's pair and cascode share exactly the pair's Vgs, 0.47 V at ff_hot, while the two
+       need about 0.59 V. A deeper inversion level lowers that Vgs faster than the Vdsats.
+     - serious
+     - vcn gives the pair its Vdsat and 50 mV. At ff, 105 C the cascodes work near the edge of
+       triode and are judged by their gain.
+     - the headroom table (``make headroom``), A0 at the twelve points in the porting note, and
+       the row qp at the twelve points
+   * - Node 4's cells without a cascode
+     - Without a cascode g6's eight units give node 4 54 to 110 uS, an f0 shift of 1.1 % to
+       2.2 %. A canceller sized for ff_hot makes node 4 oscillate at tt.
+     - serious
+     - g6 keeps its cascode, wider than before, and node 4 carries no cancelling conductance.
+       g7 and g8 needed no cancellation: their A0 comes from the same cascoded cell as the
+       others.
+     - trim_drift at the twelve points, node4_resonance, the cmfb and gyrator testbenches
+   * - Threshold chain at ss_hot
+     - The post-amplifier gives 23.7 dB at ss_hot against 26 +- 0.5 dB.
+     - serious
+     - Not in this redesign, which leaves the chain and its twin as they were.
+     - postamp_gain and the threshold testbench at four corners, open in ``signoff/pending``
+   * - Start-up of the core
+     - The first cut latched at ss_cold from a supply ramp, and no testbench could see a second
+       stable state.
+     - serious
+     - Each cell's load bias follows its own tail, and g6 has one half cell for each pair, so a
+       starved tail cannot hold its node's neighbour off.
+     - the corestart testbench's rows (100 ns and 100 us ramps, four corners) and wake_idle's
+       four node common modes
+   * - Supply shares
+     - With vcm set from the devices, vcn at 0.84 of the supply reaches 1.11 V at 1.32 V, and
+       in3 would rest 155 mV above node 3.
+     - minor
+     - vcn is a fixed offset over vcm from a leg of its own, and in3 rests on vcm through
+       20 kOhm. The injection's bias belongs to the start-up calibration, not built yet.
+     - node common modes at the twelve points, and the trim testbench's node 3 figure
+   * - Temperature term
+     - rppd's +170 ppm/K and the loop's inversion term were estimated at -2.2 % and +2.1 %.
+     - minor
+     - Measured first. On the redesigned core the temperature term is within the allowance on
+       every process, and the remaining drift is a supply term, so no rhigh share was added.
+     - trim_drift at the twelve points
+   * - Injection phase
+     - rhigh moves the injection's lead from 1.3 to 2.7 degrees.
+     - minor
+     - Not built: the start-up calibration is the next work.
+     - the pending key ``start_up_calibration``
