@@ -210,6 +210,8 @@ proc headroom::parse {log names} {
     set state before
     set swept 0
     set fallback 0
+    set opfallback 0
+    set opdone 0
     foreach line [split $log \n] {
         if {[regexp {^headroom_ac\s*$} $line]} {
             if {$state ne "before"} {
@@ -236,8 +238,16 @@ proc headroom::parse {log names} {
         if {$state eq "ac" && [regexp -nocase $failure $line]} {
             set fallback 1
         }
-        if {$state eq "op" && [regexp -nocase $failure $line]} {
+        # A transient fallback that finishes gives the circuit's own steady state, so its
+        # devices are kept and the point is marked; any other failure stops the table.
+        if {$state eq "op" && [regexp -nocase {transient op failed|aborted|iteration limit|singular matrix|timestep too small} $line]} {
             error "headroom: the operating point did not converge ('[string trim $line]')"
+        }
+        if {$state eq "op" && [regexp -nocase {source stepping failed|transient op started} $line]} {
+            set opfallback 1
+        }
+        if {$state eq "op" && [regexp -nocase {transient op finished successfully} $line]} {
+            set opdone 1
         }
         if {[regexp {^headroom_sweep\s} $line]} {
             if {![regexp {^headroom_sweep\s+(\d+)\s+of\s+(\d+)\s*$} $line -> reached points] ||
@@ -301,7 +311,10 @@ proc headroom::parse {log names} {
     if {$f0 == 0} {
         set f0 {}
     }
-    return [dict create devices $found trim $trim f0 $f0 fallback $fallback]
+    if {$opfallback && !$opdone} {
+        error "headroom: the operating point's transient fallback did not finish"
+    }
+    return [dict create devices $found trim $trim f0 $f0 fallback $fallback opfallback $opfallback]
 }
 
 proc headroom::swing {name} {
@@ -403,7 +416,8 @@ proc headroom::document {points runs names revision command} {
         "voltages come from the PSP model's operating point at the trimmed code: the trim search" \
         "finds the code at 1.2 V and 27 C, and the point's supply and temperature are then applied." \
         "The operating point is reached by a DC sweep of the temperature from 27 C, because the" \
-        "direct solution on ss at -40 C needs ngspice's transient fallback. The ss points take the" \
+        "direct solution on ss at -40 C needs ngspice's transient fallback. Where the sweep's own" \
+        "first point needs that fallback too, the points table says so. The ss points take the" \
         "slow ends of rppd and MIM, and the ff points the fast ends, as the sign-off corners do." \
         "Entries under $floor mV are in bold. A cascode that cannot keep $floor mV is judged by its" \
         "gain instead." \
@@ -415,7 +429,7 @@ proc headroom::document {points runs names revision command} {
 
     # points
     lappend out "Points" "------" ""
-    set rows [list {Process {Supply (V)} {Temperature (C)} {Trim code} {f0 (MHz)}}]
+    set rows [list {Process {Supply (V)} {Temperature (C)} {Trim code} {f0 (MHz)} {Operating point}}]
     set missing 0
     set fallbacks 0
     foreach point $points {
@@ -432,7 +446,11 @@ proc headroom::document {points runs names revision command} {
             append f0 " (fallback)"
             set fallbacks 1
         }
-        lappend rows [list $process $vdd $temp [dict get $run trim] $f0]
+        set op direct
+        if {[dict exists $run opfallback] && [dict get $run opfallback]} {
+            set op "transient fallback"
+        }
+        lappend rows [list $process $vdd $temp [dict get $run trim] $f0 $op]
     }
     lappend out [simple_table $rows] ""
     if {$fallbacks} {

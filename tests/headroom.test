@@ -135,15 +135,15 @@ test flags-swapped {the flags follow the devices, whichever is under and in eith
 test document-header {the run, the points and one table a cell} -body {
     set logs [dict create tt [case headroom_known.log] {ss 1.08 V 105 C} [case headroom_flags.log]]
     set text [headroom::table $two_points $logs [names] abc1234 "make headroom"]
-    list [regexp {``make headroom`` on commit\s+abc1234} $text] [regexp -line {^ss\s+1.08\s+105\s+14\s+none$} $text] \
+    list [regexp {``make headroom`` on commit\s+abc1234} $text] [regexp -line {^ss\s+1.08\s+105\s+14\s+none\s+direct$} $text] \
         [regexp -all -line {^(xbq\.xg2|xbias)$} $text] [regexp -line {^Signal allowance 0 mV\.$} $text]
 } -result {1 1 2 1}
 
 test f0-fallback {an f0 whose AC analysis fell back to a transient is marked, its devices kept} -body {
     set logs [dict create tt [case headroom_known.log] {ss 1.08 V 105 C} [case headroom_ac_fallback.log]]
     set text [headroom::table $two_points $logs [names] abc1234 "make headroom"]
-    list [regexp -line {^ss\s+1.08\s+105\s+14\s+10.56 \(fallback\)$} $text] \
-        [regexp -line {^tt\s+1.2\s+27\s+8\s+9.87$} $text] [table_line $text xin1]
+    list [regexp -line {^ss\s+1.08\s+105\s+14\s+10.56 \(fallback\)\s+direct$} $text] \
+        [regexp -line {^tt\s+1.2\s+27\s+8\s+9.87\s+direct$} $text] [table_line $text xin1]
 } -result {1 1 {+100 +100}}
 
 # missing, garbled and unfinished runs
@@ -172,9 +172,17 @@ test unfinished-run {a log that stops before its end fails} -body {
     headroom::parse [read_case headroom_unfinished.log] [names]
 } -returnCodes error -result {headroom: the run did not finish}
 
-test transient-op {an operating point from the transient fallback fails} -body {
-    headroom::parse [read_case headroom_transient.log] [names]
-} -returnCodes error -match glob -result {headroom: the operating point did not converge ('Warning: source stepping failed')}
+test transient-op {an operating point from a finished transient fallback is kept and marked} -body {
+    dict get [headroom::parse [read_case headroom_transient.log] [names]] opfallback
+} -result 1
+
+test transient-op-failed {an operating point whose transient fallback fails stops the table} -body {
+    headroom::parse [string map {{Transient op finished successfully} {Error: Transient op failed, timestep too small}} [read_case headroom_transient.log]] [names]
+} -returnCodes error -match glob -result {headroom: the operating point did not converge (*Transient op failed, timestep too small')}
+
+test direct-op {an operating point found directly is not marked} -body {
+    dict get [headroom::parse [read_case headroom_known.log] [names]] opfallback
+} -result 0
 
 test short-sweep {a temperature sweep that stops short fails} -body {
     headroom::parse [read_case headroom_sweep_short.log] [names]
