@@ -210,7 +210,7 @@ results:
 	@echo
 	@$(RESULTS) points $(DEVREZ_RUN) --rows f0,qp,gain_f0,trim_drift,node1_cm,node2_cm,node3_cm,node4_cm
 	@echo
-	@$(RESULTS) corners $(DEVREZ_RUN) --rows trim_step,trim_rising,trip_high,trip_low,trip_low_over_interferer,wake_tone_margin,wake_2m5_margin,wake_40m_margin,wake_idle_margin,flag_return,quiet_after_clear
+	@$(RESULTS) corners $(DEVREZ_RUN) --rows trim_step,trim_rising,trip_high,trip_low,trip_low_over_interferer,wake_tone_margin,wake_2m5_margin,wake_40m_margin,wake_idle_margin,flag_return,quiet_after_clear,core_start_cm1_fast,core_start_cm2_fast,core_start_cm3_fast,core_start_cm4_fast,core_start_cm1_slow,core_start_cm2_slow,core_start_cm3_slow,core_start_cm4_slow,wake_idle_cm1,wake_idle_cm2,wake_idle_cm3,wake_idle_cm4
 	@echo
 	@$(RESULTS) corners $(GYRATOR_RUN) --rows node4_resonance,node4_cap
 

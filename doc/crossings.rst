@@ -84,3 +84,25 @@ and stands in ``signoff/pending``.
 
 The gm cell's A0 is 42 at ff_passive_high, under the 50 that the porting note assumes, and Qp
 falls to 1.66 there (``doc/failures/gmcell-a0-fast-hot.rst``).
+
+Redesigned core
+---------------
+
+The tables above come from the first cut of the core. On the redesigned core only the two
+testbenches that gave no value at ss_passive_low were run again (``signoff sim
+benches/crossings.toml trim cmfb --corner ss_passive_low`` on commit a30cb13, with the gyrator
+core extracted from its drawn layout and every other block as schematic). Both now give values:
+
+==========================================  ==============
+Figure                                      ss_passive_low
+==========================================  ==============
+trim: f0 after trim (MHz)                   9.72
+trim: code                                  4
+trim: Qp                                    1.99
+trim: drift from trim point (%)             -1.99
+trim: gain at f0                            1.04
+trim: worst node common mode (mV)           2.3
+cmfb: least phase margin (deg)              47.3
+==========================================  ==============
+
+The other crossings were not run again on the redesigned core.

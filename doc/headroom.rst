@@ -6,142 +6,152 @@ pmos) less its Vdsat and less the signal allowance of the cell, in mV rounded do
 voltages come from the PSP model's operating point at the trimmed code: the trim search
 finds the code at 1.2 V and 27 C, and the point's supply and temperature are then applied.
 The operating point is reached by a DC sweep of the temperature from 27 C, because the
-direct solution on ss at -40 C needs ngspice's transient fallback. The ss points take the
+direct solution on ss at -40 C needs ngspice's transient fallback. Where the sweep's own
+first point needs that fallback too, the points table says so. The ss points take the
 slow ends of rppd and MIM, and the ff points the fast ends, as the sign-off corners do.
 Entries under 50 mV are in bold. A cascode that cannot keep 50 mV is judged by its
 gain instead.
 
 The figures come from the schematic of every cell, written by ``make headroom`` on commit
-1ff6657. To change the devices, edit the list at the top of the headroom testbench and
+a30cb13. To change the devices, edit the list at the top of the headroom testbench and
 run ``make headroom`` again.
 
 Points
 ------
 
-=======  ==========  ===============  =========  ================
-Process  Supply (V)  Temperature (C)  Trim code  f0 (MHz)
-=======  ==========  ===============  =========  ================
-tt       1.2         27               8          9.87
-ss       1.2         27               14         10.12
-ff       1.2         27               3          10.17
-tt       1.08        -40              8          9.74
-tt       1.32        -40              8          10.29
-tt       1.08        105              8          8.84
-tt       1.32        105              8          9.62
-ss       1.08        -40              14         none (fallback)
-ss       1.32        -40              14         10.56 (fallback)
-ss       1.08        105              14         none (fallback)
-ss       1.32        105              14         9.76
-ff       1.08        -40              3          10.08
-ff       1.32        -40              3          10.62 (fallback)
-ff       1.08        105              3          9.35
-ff       1.32        105              3          9.91
-=======  ==========  ===============  =========  ================
+=======  ==========  ===============  =========  ================  ==================
+Process  Supply (V)  Temperature (C)  Trim code  f0 (MHz)          Operating point
+=======  ==========  ===============  =========  ================  ==================
+tt       1.2         27               9          10.08             direct
+ss       1.2         27               14         10.00             transient fallback
+ff       1.2         27               3          10.01             direct
+tt       1.08        -40              9          9.92 (fallback)   direct
+tt       1.32        -40              9          10.13             direct
+tt       1.08        105              9          9.94              direct
+tt       1.32        105              9          10.21             direct
+ss       1.08        -40              14         9.83 (fallback)   transient fallback
+ss       1.32        -40              14         10.08 (fallback)  transient fallback
+ss       1.08        105              14         9.65              direct
+ss       1.32        105              14         10.01             transient fallback
+ff       1.08        -40              3          9.74 (fallback)   direct
+ff       1.32        -40              3          9.91 (fallback)   direct
+ff       1.08        105              3          10.06             direct
+ff       1.32        105              3          10.27             direct
+=======  ==========  ===============  =========  ================  ==================
 
 The f0 of a point marked fallback comes from an AC analysis whose own operating
 point needed ngspice's transient fallback. The device tables do not use it.
-An f0 of none means that the AC analysis at the point found no operating point
-or no band-pass crossing from 3 to 30 MHz.
 
 xbq.xg2
 -------
 
 Signal allowance 20 mV.
 
-======  =======  =======  =======  ======  ======  =======  =======  ======  ======  ========  ======  =======  =======  =======  =======
-Device  tt       ss       ff       tt      tt      tt       tt       ss      ss      ss        ss      ff       ff       ff       ff
-        1.2 V    1.2 V    1.2 V    1.08 V  1.32 V  1.08 V   1.32 V   1.08 V  1.32 V  1.08 V    1.32 V  1.08 V   1.32 V   1.08 V   1.32 V
-        27 C     27 C     27 C     -40 C   -40 C   105 C    105 C    -40 C   -40 C   105 C     105 C   -40 C    -40 C    105 C    105 C
-======  =======  =======  =======  ======  ======  =======  =======  ======  ======  ========  ======  =======  =======  =======  =======
-xtail   +101     **+20**  +166     +75     +210    **-43**  +95      **+6**  +139    **-126**  **-6**  +134     +270     **+35**  +171
-xin1    +74      +72      +74      +83     +124    **+22**  +52      +82     +123    **+27**   +52     +83      +124     **+16**  +50
-xcas1   **+29**  +77      **-16**  +88     +61     **-27**  **-42**  +136    +111    **+36**   **+1**  **+42**  **+15**  **-67**  **-84**
-xload1  +135     +112     +151     +154    +231    **+37**  +103     +137    +212    **-13**   +75     +165     +244     +53      +123
-xtune1  +196     +180     +212     +213    +302    +119     +167     +206    +284    +241      +157    +225     +314     +108     +186
-xpbd    +368     +428     +312     +388    +392    +336     +341     +444    +448    +400      +407    +334     +338     +277     +281
-xpbs    +343     +243     +425     +309    +536    +124     +348     +225    +451    **+3**    +222    +380     +609     +219     +445
-======  =======  =======  =======  ======  ======  =======  =======  ======  ======  ========  ======  =======  =======  =======  =======
+======  ======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  ======  ======  =======  =======
+Device  tt      ss       ff       tt       tt       tt       tt       ss       ss       ss       ss       ff      ff      ff       ff
+        1.2 V   1.2 V    1.2 V    1.08 V   1.32 V   1.08 V   1.32 V   1.08 V   1.32 V   1.08 V   1.32 V   1.08 V  1.32 V  1.08 V   1.32 V
+        27 C    27 C     27 C     -40 C    -40 C    105 C    105 C    -40 C    -40 C    105 C    105 C    -40 C   -40 C   105 C    105 C
+======  ======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  ======  ======  =======  =======
+xtail   +62     **+26**  +101     **+36**  **+38**  +102     +108     **+7**   **+9**   +51      +56      +67     +69     +166     +173
+xin1    **+1**  **-10**  **+13**  **-15**  **-8**   **+12**  **+27**  **-25**  **-18**  **-1**   **+12**  **-5**  **+2**  **+28**  **+46**
+xcas1   +110    +178     **+45**  +195     +188     **+15**  **+1**   +260     +254     +83      +72      +131    +124    **-52**  **-70**
+xload1  +346    +305     +386     +312     +549     +98      +329     +271     +507     +67      +296     +355    +592    +117     +348
+xtune1  +348    +306     +389     +313     +553     +95      +331     +271     +511     +62      +297     +357    +597    +116     +351
+xpbd    +305    +359     +249     +340     +340     +258     +259     +392     +392     +314     +315     +285    +285    +199     +201
+xpbr1   +302    +268     +340     +275     +508     +61      +288     +241     +473     **+33**  +259     +315    +548    +83      +309
+xpbs    +70     **+30**  +112     **+43**  +52      +99      +114     **+10**  **+20**  **+44**  +60      +77     +85     +165     +182
+======  ======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  ======  ======  =======  =======
 
 xbq.xgyr
 --------
 
 Signal allowance 20 mV.
 
-======  =======  =======  =======  =======  ======  =======  =======  =======  ======  ========  =======  =======  =======  =======  =======
-Device  tt       ss       ff       tt       tt      tt       tt       ss       ss      ss        ss       ff       ff       ff       ff
-        1.2 V    1.2 V    1.2 V    1.08 V   1.32 V  1.08 V   1.32 V   1.08 V   1.32 V  1.08 V    1.32 V   1.08 V   1.32 V   1.08 V   1.32 V
-        27 C     27 C     27 C     -40 C    -40 C   105 C    105 C    -40 C    -40 C   105 C     105 C    -40 C    -40 C    105 C    105 C
-======  =======  =======  =======  =======  ======  =======  =======  =======  ======  ========  =======  =======  =======  =======  =======
-xg6ta   +98      **+18**  +163     +72      +207    **-40**  +92      **+3**   +136    **-122**  **-5**   +132     +267     **+33**  +168
-xg6a1   **+28**  **+21**  **+31**  **+49**  +88     **-49**  **-12**  **+45**  +84     **-60**   **-24**  +50      +90      **-44**  **-7**
-xg6tb   +99      **+22**  +165     +74      +208    **-17**  +94      **+7**   +138    **-46**   **+7**   +133     +269     **+36**  +169
-xg6b1   **+26**  **+16**  **+30**  **+47**  +87     **-76**  **-14**  **+41**  +82     **-173**  **-38**  **+49**  +89      **-47**  **-8**
-xg6c1   +51      +103     **+4**   +105     +78     **+10**  **-10**  +155     +128    +56       **+42**  +59      **+31**  **-33**  **-57**
-xg6l1   +134     +107     +150     +153     +231    **+26**  +97      +135     +212    **-3**    +60      +164     +243     **+44**  +121
-xg6u1   +188     +162     +206     +206     +295    +71      +154     +189     +276    +70       +117     +218     +308     +90      +178
-xg6pd   +368     +428     +312     +388     +392    +336     +341     +444     +448    +400      +407     +334     +338     +277     +281
-xg6ps   +343     +243     +425     +309     +536    +124     +348     +225     +451    **+3**    +222     +380     +609     +219     +445
-======  =======  =======  =======  =======  ======  =======  =======  =======  ======  ========  =======  =======  =======  =======  =======
+======  ======  =======  =======  =======  =======  =======  =======  =======  =======  =======  ======  ======  ======  =======  =======
+Device  tt      ss       ff       tt       tt       tt       tt       ss       ss       ss       ss      ff      ff      ff       ff
+        1.2 V   1.2 V    1.2 V    1.08 V   1.32 V   1.08 V   1.32 V   1.08 V   1.32 V   1.08 V   1.32 V  1.08 V  1.32 V  1.08 V   1.32 V
+        27 C    27 C     27 C     -40 C    -40 C    105 C    105 C    -40 C    -40 C    105 C    105 C   -40 C   -40 C   105 C    105 C
+======  ======  =======  =======  =======  =======  =======  =======  =======  =======  =======  ======  ======  ======  =======  =======
+xg6ta   +61     **+24**  +99      **+35**  **+37**  +101     +105     **+6**   **+7**   +50      +54     +66     +68     +165     +170
+xg6a1   **-2**  **-13**  **+11**  **-18**  **-11**  **+9**   **+24**  **-28**  **-21**  **-5**   **+9**  **-8**  **+0**  **+25**  **+43**
+xg6tb   +62     **+26**  +101     **+37**  **+38**  +104     +108     **+7**   **+9**   +55      +56     +67     +69     +167     +173
+xg6b1   **-3**  **-15**  **+9**   **-19**  **-12**  **+6**   **+22**  **-29**  **-22**  **-11**  **+6**  **-9**  **-1**  **+23**  **+41**
+xg6c1   +116    +185     +51      +200     +192     **+27**  **+10**  +265     +259     +100     +83     +136    +128    **-42**  **-62**
+xg6l1   +318    +274     +361     +291     +528     +58      +291     +248     +484     **+19**  +254    +336    +573    +83      +314
+xg6l3   +318    +274     +361     +291     +528     +58      +291     +248     +484     **+19**  +254    +336    +573    +82      +314
+xg6u1   +319    +272     +365     +290     +533     **+48**  +292     +244     +487     **+3**   +252    +338    +580    +77      +317
+xg6pda  +329    +383     +271     +359     +360     +286     +288     +411     +412     +343     +344    +304    +304    +227     +228
+xg6rb1  +255    +217     +297     +236     +469     **+1**   +228     +200     +432     **-34**  +195    +279    +512    **+28**  +254
+xg6psb  +69     **+29**  +110     **+42**  +51      +97      +112     **+9**   **+19**  **+43**  +58     +76     +85     +163     +180
+======  ======  =======  =======  =======  =======  =======  =======  =======  =======  =======  ======  ======  ======  =======  =======
 
 xbq.xgyr.xg7
 ------------
 
 Signal allowance 20 mV.
 
-======  =======  =======  ======  =======  ======  ========  =======  =======  ======  ========  =======  ======  =======  =======  =======
-Device  tt       ss       ff      tt       tt      tt        tt       ss       ss      ss        ss       ff      ff       ff       ff
-        1.2 V    1.2 V    1.2 V   1.08 V   1.32 V  1.08 V    1.32 V   1.08 V   1.32 V  1.08 V    1.32 V   1.08 V  1.32 V   1.08 V   1.32 V
-        27 C     27 C     27 C    -40 C    -40 C   105 C     105 C    -40 C    -40 C   105 C     105 C    -40 C   -40 C    105 C    105 C
-======  =======  =======  ======  =======  ======  ========  =======  =======  ======  ========  =======  ======  =======  =======  =======
-xtail   **+36**  **-49**  +107    **+18**  +150    **-103**  **+19**  **-54**  +75     **-174**  **-81**  +81     +215     **-31**  +101
-xin1    +89      +90      +87     +101     +141    **+36**   +63      +103     +142    +57       +65      +98     +138     **+25**  +60
-xcas1   **+43**  +97      **-4**  +98      +70     **+32**   **-20**  +149     +121    +187      **+46**  +52     **+24**  **-40**  **-67**
-xload1  +133     +102     +150    +153     +231    **-12**   +95      +132     +211    **-162**  **+42**  +164    +243     **+39**  +119
-xtune1  +199     +185     +215    +218     +306    +102      +164     +220     +290    +94       +149     +228    +317     +101     +187
-xpbd    +368     +428     +312    +388     +392    +336      +341     +444     +448    +400      +407     +334    +338     +277     +281
-xpbs    +343     +243     +425    +309     +536    +124      +348     +225     +451    **+3**    +222     +380    +609     +219     +445
-======  =======  =======  ======  =======  ======  ========  =======  =======  ======  ========  =======  ======  =======  =======  =======
+======  =======  =======  =======  =======  =======  =======  =======  =======  ======  =======  =======  ======  =======  =======  =======
+Device  tt       ss       ff       tt       tt       tt       tt       ss       ss      ss       ss       ff      ff       ff       ff
+        1.2 V    1.2 V    1.2 V    1.08 V   1.32 V   1.08 V   1.32 V   1.08 V   1.32 V  1.08 V   1.32 V   1.08 V  1.32 V   1.08 V   1.32 V
+        27 C     27 C     27 C     -40 C    -40 C    105 C    105 C    -40 C    -40 C   105 C    105 C    -40 C   -40 C    105 C    105 C
+======  =======  =======  =======  =======  =======  =======  =======  =======  ======  =======  =======  ======  =======  =======  =======
+xtail   +53      **+15**  +92      **+26**  **+27**  +96      +100     **-4**   **-3**  **+46**  **+48**  +57     +59      +160     +166
+xin1    **+10**  **+0**   **+21**  **-6**   **+1**   **+18**  **+34**  **-14**  **-7**  **+4**   **+21**  **+3**  **+11**  **+34**  +52
+xcas1   +111     +179     **+45**  +195     +188     **+18**  **+2**   +261     +254    +92      +74      +132    +124     **-50**  **-69**
+xload1  +345     +304     +385     +312     +549     +95      +328     +271     +507    +58      +294     +354    +592     +115     +347
+xtune1  +347     +304     +388     +312     +552     +91      +330     +270     +510    +52      +294     +356    +596     +114     +350
+xpbd    +305     +359     +249     +340     +340     +258     +259     +391     +392    +314     +315     +284    +285     +199     +200
+xpbr1   +310     +277     +347     +284     +517     +66      +294     +251     +484    **+37**  +267     +322    +556     +88      +314
+xpbs    +61      **+20**  +104     **+33**  **+42**  +93      +108     **-1**   **+8**  **+39**  +52      +68     +77      +160     +176
+======  =======  =======  =======  =======  =======  =======  =======  =======  ======  =======  =======  ======  =======  =======  =======
 
 xbq.xcm2
 --------
 
 Signal allowance 20 mV.
 
-=======  =======  ========  =======  =======  ======  ========  ========  ========  =======  ========  ========  =======  ======  ========  ========
-Device   tt       ss        ff       tt       tt      tt        tt        ss        ss       ss        ss        ff       ff      ff        ff
-         1.2 V    1.2 V     1.2 V    1.08 V   1.32 V  1.08 V    1.32 V    1.08 V    1.32 V   1.08 V    1.32 V    1.08 V   1.32 V  1.08 V    1.32 V
-         27 C     27 C      27 C     -40 C    -40 C   105 C     105 C     -40 C     -40 C    105 C     105 C     -40 C    -40 C   105 C     105 C
-=======  =======  ========  =======  =======  ======  ========  ========  ========  =======  ========  ========  =======  ======  ========  ========
-xtp      **-93**  **-141**  **-35**  **-55**  +64     **-199**  **-160**  **-103**  **-23**  **-234**  **-210**  **+6**   +132    **-167**  **-113**
-xsp1     +718     +759      +676     +692     +797    +619      +736      +732      +846     +642      +781      +649     +752    +581      +696
-xsr1     +146     +108      +181     +165     +275    **+32**   +110      +144      +249     +390      +69       +190     +298    **+38**   +158
-xitp     +146     +74       +203     +137     +271    **-19**   +116      +77       +210     **-101**  **+21**   +186     +321    +51       +185
-xip1     +62      +127      **+49**  **+37**  +108    +184      +171      +57       +86      **-98**   +347      **+46**  +127    +160      +95
-xir1     +61      **+26**   +88      +87      +181    **-74**   **+17**   +63       +156     **-105**  **-33**   +108     +202    **-40**   +53
-xmi      +343     +402      +287     +363     +366    +312      +316      +418      +421     +369      +381      +310     +313    +253      +256
-xmo      +342     +303      +325     +413     +439    +64       +166      +423      +490     +364      **+12**   +370     +387    +59       +215
-xsource  +319     +434      +231     +304     +280    +386      +379      +379      +342     **-91**   +530      +238     +219    +336      +248
-xmd      +335     +392      +276     +353     +352    +289      +307      +405      +409     +101      +364      +297     +295    +245      +245
-=======  =======  ========  =======  =======  ======  ========  ========  ========  =======  ========  ========  =======  ======  ========  ========
+=======  =======  ======  =====  =======  =======  =======  =======  ======  ======  =======  ======  ======  ======  ======  ======
+Device   tt       ss      ff     tt       tt       tt       tt       ss      ss      ss       ss      ff      ff      ff      ff
+         1.2 V    1.2 V   1.2 V  1.08 V   1.32 V   1.08 V   1.32 V   1.08 V  1.32 V  1.08 V   1.32 V  1.08 V  1.32 V  1.08 V  1.32 V
+         27 C     27 C    27 C   -40 C    -40 C    105 C    105 C    -40 C   -40 C   105 C    105 C   -40 C   -40 C   105 C   105 C
+=======  =======  ======  =====  =======  =======  =======  =======  ======  ======  =======  ======  ======  ======  ======  ======
+xtp      **+36**  **-3**  +77    **+31**  **+38**  **+34**  **+46**  **+1**  **+8**  **-22**  **-9**  +63     +70     +103    +115
+xsp1     +263     +219    +311   +234     +468     **+23**  +250     +190    +424    **-13**  +212    +283    +518    +53     +281
+xsr1     +293     +248    +342   +257     +497     **+49**  +288     +213    +453    **+8**   +248    +307    +547    +81     +318
+xitp     +208     +182    +236   +164     +171     +265     +280     +143    +151    +223     +240    +184    +191    +316    +332
+xip1     +196     +161    +236   +179     +396     **-23**  +174     +144    +358    **-42**  +147    +222    +442    **-4**  +197
+xir1     +219     +176    +265   +198     +429     **-27**  +198     +155    +386    **-63**  +161    +246    +478    **+3**  +227
+xmi      +296     +350    +239   +333     +333     +246     +247     +385    +385    +301     +303    +277    +278    +186    +187
+xmo      +319     +365    +268   +351     +366     +241     +270     +396    +414    +281     +316    +301    +314    +193    +217
+xsource  +300     +361    +238   +336     +323     +280     +258     +395    +379    +350     +322    +275    +264    +212    +193
+xmd      +304     +359    +246   +339     +337     +261     +258     +392    +390    +318     +315    +283    +281    +200    +198
+xmdd     +317     +371    +260   +349     +350     +272     +273     +401    +402    +327     +329    +293    +294    +213    +214
+=======  =======  ======  =====  =======  =======  =======  =======  ======  ======  =======  ======  ======  ======  ======  ======
 
 xbias
 -----
 
 Signal allowance 0 mV.
 
-======  =====  =====  =====  ======  ======  ======  ======  =======  ======  =======  ======  ======  ======  =======  =======
-Device  tt     ss     ff     tt      tt      tt      tt      ss       ss      ss       ss      ff      ff      ff       ff
-        1.2 V  1.2 V  1.2 V  1.08 V  1.32 V  1.08 V  1.32 V  1.08 V   1.32 V  1.08 V   1.32 V  1.08 V  1.32 V  1.08 V   1.32 V
-        27 C   27 C   27 C   -40 C   -40 C   105 C   105 C   -40 C    -40 C   105 C    105 C   -40 C   -40 C   105 C    105 C
-======  =====  =====  =====  ======  ======  ======  ======  =======  ======  =======  ======  ======  ======  =======  =======
-xp1f    +511   +362   +618   +446    +684    +307    +544    +323     +560    +124     +356    +539    +778    +435     +672
-xp2f    +349   +409   +292   +378    +378    +310    +311    +434     +435    +374     +375    +323    +324    +250     +250
-xp3f    +640   +553   +707   +566    +804    +451    +688    +493     +731    +346     +581    +625    +864    +530     +768
-xm1f    +162   +215   +112   +226    +225    +79     +78     +279     +278    +133     +131    +176    +176    **+29**  **+28**
-xm2f    +161   +206   +119   +215    +226    +81     +95     +258     +272    +116     +140    +173    +182    **+41**  +52
-xmcf    +215   +76    +336   +114    +346    +78     +308    **-11**  +219    **-76**  +147    +227    +460    +210     +441
-xp4f    +323   +169   +454   +191    +429    +210    +447    +53      +289    **+39**  +272    +313    +552    +351     +589
-xb1f    +241   +309   +180   +295    +296    +175    +175    +360     +361    +246     +248    +237    +237    +112     +112
-xb2f    +171   +230   +119   +229    +230    +101    +101    +286     +287    +162     +164    +178    +179    **+47**  **+48**
-xn_f    +178   +228   +134   +221    +221    +127    +128    +268     +269    +181     +182    +178    +178    +81      +81
-======  =====  =====  =====  ======  ======  ======  ======  =======  ======  =======  ======  ======  ======  =======  =======
+======  =======  =======  ========  =======  =======  ========  ========  =======  =======  ========  ========  =======  =======  ========  ========
+Device  tt       ss       ff        tt       tt       tt        tt        ss       ss       ss        ss        ff       ff       ff        ff
+        1.2 V    1.2 V    1.2 V     1.08 V   1.32 V   1.08 V    1.32 V    1.08 V   1.32 V   1.08 V    1.32 V    1.08 V   1.32 V   1.08 V    1.32 V
+        27 C     27 C     27 C      -40 C    -40 C    105 C     105 C     -40 C    -40 C    105 C     105 C     -40 C    -40 C    105 C     105 C
+======  =======  =======  ========  =======  =======  ========  ========  =======  =======  ========  ========  =======  =======  ========  ========
+xp1f    +556     +444     +665      +475     +712     +380      +616      +378     +615     +247      +481      +570     +809     +509      +746
+xp2f    +342     +397     +283      +372     +373     +298      +299      +425     +426     +356      +357      +317     +317     +236      +236
+xp3f    +728     +662     +795      +626     +865     +582      +819      +567     +806     +507      +744      +687     +926     +657      +895
+xm1f    +167     +223     +114      +232     +231     +85       +84       +287     +286     +142      +140      +180     +179     **+32**   **+31**
+xm2f    +169     +216     +123      +224     +235     +87       +101      +271     +284     +132      +149      +179     +188     **+43**   +55
+xmcf    +243     +124     +368      +129     +360     +129      +356      **+19**  +248     **+0**    +226      +246     +478     +264      +493
+xp4f    +353     +218     +490      +204     +442     +267      +504      +78      +315     +120      +356      +332     +571     +414      +651
+xb1f    +232     +297     +169      +292     +293     +159      +160      +354     +355     +227      +228      +231     +232     +93       +94
+xb2f    +173     +232     +117      +236     +236     +97       +98       +293     +294     +158      +159      +181     +181     **+39**   **+40**
+xn_f    +61      **+41**  +56       +56      +57      **+21**   **+22**   **+31**  **+32**  **+29**   **+30**   +78      +79      **-3**    **-2**
+xnr_f   **-93**  **-22**  **-151**  **+11**  **+10**  **-216**  **-219**  +79      +78      **-146**  **-149**  **-54**  **-55**  **-289**  **-293**
+xp5u    +337     +313     +359      +309     +547     +79       +312      +282     +520     +67       +301      +337     +575     +72       +305
+xp6u    +313     +300     +324      +311     +540     **+33**   +247      +293     +522     **+34**   +250      +329     +558     **+15**   +224
+xvsk    +104     +101     +106      +85      +94      +121      +135      +82      +91      +115      +129      +87      +95      +132      +147
+xvsc    +421     +395     +450      +363     +597     +218      +448      +335     +568     +202      +431      +396     +631     +227      +456
+xrep    +279     +325     +236      +318     +318     +235      +236      +365     +365     +280      +281      +273     +274     +197      +198
+======  =======  =======  ========  =======  =======  ========  ========  =======  =======  ========  ========  =======  =======  ========  ========

@@ -59,20 +59,20 @@ most of a line's capacitance is fringe to the substrate and the N-wells, so the 
 metal matters and its spacing hardly does. The extracted netlist gives node 4 25.2 fF of
 wiring capacitance on n4p and 26.0 fF on n4n, 5.0 fF of it between the two. n4n's spines stand
 3 um further from the devices than n4p's, and n4p's cascode halves at the ends of g6's cascode
-row make up most of that difference. The gyrator testbench gave the extracted core these figures
-before g6 took two load bias half cells, g7 and g8 six units and g6 its wider cascodes (gyrator
-sign-off run of commit b345d2f, with 22.3 fF and 24.1 fF of wiring), so they no longer describe
-the drawn core:
+row make up most of that difference. The gyrator testbench gives the extracted core these figures
+(gyrator sign-off run of commit 61b7d4c):
 
 ======= ====================== ===============
 Corner  Node 4 a side (fF)     Resonance (MHz)
 ======= ====================== ===============
-tt      148.8                  129.0
-ff_hot  167.2                  117.1
+tt      197.5                  123.9
+ss_cold 199.2                  125.9
+ss_hot  222.1                  119.0
+ff_hot  216.3                  115.5
 ======= ====================== ===============
 
-At ss_cold and ss_hot the testbench's trim search ended at code 14 without an f0 between 4 and
-25 MHz, so that run gave no figures.
+Node 4 is over the plan's 175 fF a side, mostly from the gates of g7's and g8's six-unit input
+pairs, and the resonance keeps 15 % or more over its 100 MHz.
 
 Kit rules measured by the project
 ---------------------------------

@@ -22,8 +22,8 @@ detector, and a hysteretic comparator set a reset-dominant flag latch.
 ## Results
 
 The tables are printed by `make results` (`doc/results.tcl`) from the run `signoff run
-signoff/devrez.toml` of commit 3036e2c and the run `signoff run signoff/gyrator.toml` of commit
-3036e2c, and pasted here. Every block is simulated from its schematic, except the gyrator core,
+signoff/devrez.toml` of commit d9fa5e5 and the run `signoff run signoff/gyrator.toml` of commit
+61b7d4c, and pasted here. Every block is simulated from its schematic, except the gyrator core,
 which is extracted from its drawn layout (capacitance only). A range is the least and the greatest
 figure over the mismatch samples (eight fixed seeds) or the supply and temperature points of a
 corner. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C), ss_hot (ss, 1.08 V, 105 C)
@@ -34,82 +34,96 @@ The specification's rows of the whole receiver:
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| f0_untrimmed | reported MHz | 9.86 | 7.85 | 7.24 | 11.8 | stretch, gates nothing |
-| f0_shift_100f | at most 2 % |  |  |  |  | no value |
-| thd | at most -40 dB | -58.1 | -54.7 | -30.6 | -65 | missed |
-| thd_stretch | stretch, at most -46 dB | -58.1 | -54.7 | -30.6 | -65 | stretch, gates nothing |
-| noise | stretch, at most 120 uVrms | 134.4 | 113.1 | 130.6 | 151.4 | stretch, gates nothing |
-| wake_assert_typ | at most 2 us | 0.566 |  |  |  | met |
-| wake_assert | at most 2 us | 0.566 | 0.682 | 4 | 0.599 | missed |
-| wake_assert_mc | at most 2 us | 0.535 to 0.617 |  |  |  | met |
-| wake_assert_mc_ends | at most 2 us |  | 0.623 to 0.781 |  | 0.559 to 0.662 | met |
-| quiet_2m5 | at most 0.1 | 6.43e-8 | 3.98e-9 | 1 | 6.94e-6 | missed |
-| quiet_2m5_mc | at most 0.1 | 5.96e-8 to 7.37e-8 |  |  |  | met |
-| quiet_2m5_mc_ends | at most 0.1 |  | 3.97e-9 to 4.17e-9 |  | 6.18e-6 to 8.25e-6 | met |
-| quiet_40m | at most 0.1 | 6.43e-8 | 3.98e-9 | 2.33e-7 | 6.94e-6 | met |
-| quiet_idle | at most 0.1 | 6.43e-8 | 3.98e-9 | 2.33e-7 | 6.94e-6 | met |
-| quiet_idle_mc | at most 0.1 | 5.96e-8 to 7.37e-8 |  |  |  | met |
-| idd | at most 2.2 mA | 1.87 |  |  |  | met |
-| cmfb_pm | at least 45 deg |  |  |  |  | no value |
-| bias_startup | at least 2 uA | 16.9 | 11.1 | 18.8 | 26.7 | met |
-| model_f0 | at most 2 % | 0.0515 | 0.0814 | 24.2 | 0.0529 | missed |
+| f0_untrimmed | reported MHz | 9.69 | 7.8 | 7.82 | 12.3 | stretch, gates nothing |
+| f0_shift_100f | at most 2 % | 0.00248 | 0.00216 | 0.00782 | 0.00537 | met |
+| thd | at most -40 dB | -54.3 | -50.2 | -63.8 | -61.2 | met |
+| thd_stretch | stretch, at most -46 dB | -54.3 | -50.2 | -63.8 | -61.2 | stretch, gates nothing |
+| noise | stretch, at most 120 uVrms | 146.2 | 123.9 | 151.1 | 167.1 | stretch, gates nothing |
+| wake_assert_typ | at most 2 us | 0.626 |  |  |  | met |
+| wake_assert | at most 2 us | 0.626 | 0.759 | 0.967 | 0.657 | met |
+| wake_assert_mc | at most 2 us | 0.622 to 0.669 |  |  |  | met |
+| wake_assert_mc_ends | at most 2 us |  |  |  |  | no value |
+| quiet_2m5 | at most 0.1 | 6.43e-8 | 4e-9 | 2.33e-7 | 6.94e-6 | met |
+| quiet_2m5_mc | at most 0.1 | 5.85e-8 to 7.64e-8 |  |  |  | met |
+| quiet_2m5_mc_ends | at most 0.1 |  |  |  |  | no value |
+| quiet_40m | at most 0.1 | 6.43e-8 | 3.99e-9 | 2.33e-7 | 6.94e-6 | met |
+| quiet_idle | at most 0.1 | 6.43e-8 | 3.99e-9 | 2.33e-7 | 6.94e-6 | met |
+| quiet_idle_mc | at most 0.1 | 5.85e-8 to 7.64e-8 |  |  |  | met |
+| idd | at most 2.2 mA | 1.83 |  |  |  | met |
+| cmfb_pm | at least 45 deg | 45.7 | 48.1 | 61.8 | 46 | met |
+| bias_startup | at least 2 uA | 5.71 | 4.25 | 5.96 | 8.3 | met |
+| model_f0 | at most 2 % |  |  |  |  | no value |
 | logic_bench | at most 0 | 0 |  |  |  | met |
 | logic_reset | at most 0 | 0 |  |  |  | met |
 | flow_slack_slow | at least 0 ns | 0.536 |  |  |  | met |
 | flow_slack_fast | at least 0 ns | 0.241 |  |  |  | met |
 | flow_violations | at most 0 | 0 |  |  |  | met |
 
-The sign-off voids a row at every corner when one of its runs gives no value, as f0_shift_100f
-and cmfb_pm did at ss_hot. Their runs at the other corners printed a shift of 0.0035, 0.0027 and
-0.0097 % and a least phase margin of 57.8, 53.1 and 70.7 degrees at tt, ss_cold and ff_hot. A
-wake delay of 4 us is the tone's whole length: the flag did not rise.
+The sign-off voids a row at every corner when one of its runs gives no value. wake_assert_mc_ends
+and quiet_2m5_mc_ends lost mismatch sample 8 at ss_cold, whose operating point failed, and
+model_f0 lost ss_cold, where the model testbench's cell runs found no operating point
+(`signoff/pending`).
 
 f0, Qp and the project's trim rows run at the four supply and temperature ends of each process,
 with the code found at 1.2 V and 27 C on that process (ss_hot has ss_cold's process and passives):
 
 | Corner | Temperature (C) | Supply (V) | f0 (9.5 to 10.5 MHz) | qp (1.7 to 2.3) | gain_f0 (0.85 to 1.15) | trim_drift (-2.8 to 2.8 %) | node1_cm (-25 to 25 mV) | node2_cm (-25 to 25 mV) | node3_cm (-25 to 25 mV) | node4_cm (-25 to 25 mV) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | -40 | 1.08 | 9.73 | 2.01 | 1.06 | -1.25 | 1.76 | 1.66 | 2.59 | 2.06 |
-| tt | -40 | 1.32 | 10.3 | 2.05 | 1.08 | 4.26 | 2.05 | 2.19 | 2.62 | 2.5 |
-| tt | 105 | 1.08 | 8.83 | 1.6 | 0.918 | -10.4 | -11.1 | -16 | 33.3 | -5.14 |
-| tt | 105 | 1.32 | 9.61 | 1.79 | 0.961 | -2.51 | -0.907 | -5.86 | 2.62 | 0.194 |
-| ss_cold | -40 | 1.08 | 9.98 | 2 | 1.05 | -1.27 | 1.57 | 0.191 | 5.14 | 1.95 |
-| ss_cold | -40 | 1.32 | 10.6 | 2.04 | 1.08 | 4.42 | 2.05 | 2.13 | 2.82 | 2.46 |
-| ss_cold | 105 | 1.08 | 6.32 | 1.04 | 1.1 | -37.4 | -15 | -1.86 | 146.9 | -11.8 |
-| ss_cold | 105 | 1.32 | 9.75 | 1.73 | 0.943 | -3.49 | -6.76 | -16.8 | 16.6 | -1.9 |
-| ff_hot | -40 | 1.08 | 10.1 | 2.01 | 1.07 | -0.9 | 1.81 | 1.96 | 2.42 | 2.19 |
-| ff_hot | -40 | 1.32 | 10.6 | 2.05 | 1.09 | 4.46 | 2.06 | 2.19 | 2.5 | 2.55 |
-| ff_hot | 105 | 1.08 | 9.34 | 1.63 | 0.893 | -8.03 | -3.85 | -10.1 | 4.17 | -0.955 |
-| ff_hot | 105 | 1.32 | 9.89 | 1.73 | 0.936 | -2.59 | 0.467 | -1.58 | 2.07 | 0.974 |
+| tt | -40 | 1.08 | 9.9 | 2 | 1.04 | -1.61 | 1.07 | 0.729 | 1.5 | 2.75 |
+| tt | -40 | 1.32 | 10.1 | 2.05 | 1.06 | 0.471 | 1.27 | 1.03 | 1.58 | 2.66 |
+| tt | 105 | 1.08 | 9.93 | 1.81 | 0.954 | -1.39 | 1.4 | -0.367 | 3.65 | 8.54 |
+| tt | 105 | 1.32 | 10.2 | 1.94 | 1.01 | 1.26 | 2.2 | 1.28 | 3.05 | 7.42 |
+| ss_cold | -40 | 1.08 | 9.82 | 1.98 | 1.03 | -1.7 | 0.939 | 0.477 | 1.49 | 2.79 |
+| ss_cold | -40 | 1.32 | 10.1 | 2.03 | 1.05 | 0.768 | 1.29 | 0.963 | 1.68 | 2.83 |
+| ss_cold | 105 | 1.08 | 9.64 | 1.73 | 0.92 | -3.49 | 1.15 | -2.73 | 6.83 | 10.8 |
+| ss_cold | 105 | 1.32 | 10 | 1.94 | 1.01 | 0.0842 | 2.05 | 0.785 | 3.1 | 7.76 |
+| ff_hot | -40 | 1.08 | 9.72 | 2.02 | 1.05 | -2.67 | 1.13 | 0.895 | 1.45 | 2.55 |
+| ff_hot | -40 | 1.32 | 9.89 | 2.05 | 1.07 | -0.969 | 1.2 | 1.04 | 1.43 | 2.36 |
+| ff_hot | 105 | 1.08 | 10 | 1.79 | 0.946 | 0.549 | 1.53 | 0.464 | 2.69 | 7.34 |
+| ff_hot | 105 | 1.32 | 10.2 | 1.84 | 0.97 | 2.63 | 2.28 | 1.59 | 2.95 | 6.9 |
 
-The project's own rows:
+The project's own rows, with the core's start-up from supply ramps of 100 ns and 100 us and the
+node common modes at the end of wake_idle's clear:
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| trim_step | at most 4 % | 3.88 | 3.94 | 3.94 | 3.81 | met |
-| trim_rising | at least 0.5 % | 3.7 | 3.74 | 3.74 | 3.54 | met |
-| trip_high | at most 17.4 mV | 12.9 | 12.5 | 15.4 | 14.8 | met |
-| trip_low | at least 8.8 mV | 11.5 | 11.2 | 13.3 | 13 | met |
-| trip_low_over_interferer | at least 1 dB | 6.52 | 4.82 | 6.13 | 9.13 | met |
-| wake_tone_margin | at least 10 mV | 45.8 | 42.3 | -12.4 | 25.6 | missed |
-| wake_2m5_margin | at least 10 mV | 30.7 | 27.9 | -15 | 30.3 | missed |
-| wake_40m_margin | at least 10 mV | 43.1 | 44.9 | 28.1 | 37.9 | met |
-| wake_idle_margin | at least 10 mV | 44.1 | 45.5 | 28.2 | 39.3 | met |
-| flag_return | at least 0.9 | 0.999 | 0.999 | 2.33e-7 | 0.999 | missed |
-| quiet_after_clear | at most 0.1 | 6.43e-8 | 3.97e-9 | 2.33e-7 | 6.94e-6 | met |
+| trim_step | at most 4 % | 3.87 | 3.94 | 3.94 | 3.82 | met |
+| trim_rising | at least 0.5 % | 3.79 | 3.81 | 3.81 | 3.77 | met |
+| trip_high | at most 17.4 mV | 14.2 | 13.8 | 16.2 | 16.1 | met |
+| trip_low | at least 8.8 mV | 12.6 | 12.4 | 14.1 | 14.2 | met |
+| trip_low_over_interferer | at least 1 dB | 7.36 | 5.71 | 6.62 | 9.92 | met |
+| wake_tone_margin | at least 10 mV | 38.8 | 33.9 | 13.4 | 21.2 | met |
+| wake_2m5_margin | at least 10 mV | 33.2 | 30.6 | 23.7 | 32 | met |
+| wake_40m_margin | at least 10 mV | 43.8 | 45.4 | 29.7 | 38.8 | met |
+| wake_idle_margin | at least 10 mV | 44.6 | 45.8 | 29.8 | 40 | met |
+| flag_return | at least 0.9 | 0.999 | 0.999 | 0.999 | 0.999 | met |
+| quiet_after_clear | at most 0.1 | 6.43e-8 | 3.98e-9 | 2.33e-7 | 6.94e-6 | met |
+| core_start_cm1_fast | -25 to 25 mV | 1.54 | 0.49 | 0.924 | 2.35 | met |
+| core_start_cm2_fast | -25 to 25 mV | 0.927 | -0.946 | -1.06 | 1.49 | met |
+| core_start_cm3_fast | -25 to 25 mV | 2.15 | 1.18 | 3.24 | 3.14 | met |
+| core_start_cm4_fast | -25 to 25 mV | 4.35 | 1.89 | 6.86 | 7.77 | met |
+| core_start_cm1_slow | -25 to 25 mV | 1.58 | 0.876 | 1.1 | 2.35 | met |
+| core_start_cm2_slow | -25 to 25 mV | 1.06 | 0.532 | -0.76 | 1.49 | met |
+| core_start_cm3_slow | -25 to 25 mV | 2.15 | 1.32 | 3.65 | 3.14 | met |
+| core_start_cm4_slow | -25 to 25 mV | 4.39 | 2.33 | 7.05 | 7.78 | met |
+| wake_idle_cm1 | -25 to 25 mV | 1.58 | 0.616 | 1.07 | 2.28 | met |
+| wake_idle_cm2 | -25 to 25 mV | 1.01 | -0.0821 | -2.43 | 1.59 | met |
+| wake_idle_cm3 | -25 to 25 mV | 2.18 | 1.4 | 6.32 | 2.95 | met |
+| wake_idle_cm4 | -25 to 25 mV | 4.49 | 2.32 | 10.5 | 6.89 | met |
 
 The drawn gyrator core in its schematic fixture (DRC clean, LVS matched):
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| node4_resonance | at least 100 MHz | 133.4 | 140.5 | 76.1 | 118.7 | missed |
-| node4_cap | stretch, at most 175 fF | 127 | 124.1 | 172.6 | 144.4 | stretch, gates nothing |
+| node4_resonance | at least 100 MHz | 123.9 | 125.9 | 119 | 115.5 | met |
+| node4_cap | stretch, at most 175 fF | 197.5 | 199.2 | 222.1 | 216.3 | stretch, gates nothing |
 
-The design misses at ss, 105 C and 1.08 V, where the cells' tails and loads run out of headroom and
-the core collapses, and the trimmed f0 drifts at the hot, low-supply and cold, high-supply ends of
-every process. Those rows wait for the core's redesign for the whole range. `doc/datasheet.rst`
-carries the same figures with the model's sweeps and the curves, and `doc/crossings.rst` the
-crossings of the ranges.
+The core was redesigned for the whole range (the porting note and `doc/headroom.rst`). Every row
+of both configurations is met at the four corners and the twelve points except trim_drift at ss,
+105 C and 1.08 V (-3.49 % against 2.8 %), a supply term of the bias core, and the three rows that
+lost a run at ss_cold. `doc/datasheet.rst`
+carries the model's sweeps and the curves, and `doc/crossings.rst` the crossings of the ranges,
+which were last run on the first cut of the core.
 
 ## Ports
 
@@ -197,14 +211,16 @@ runs `signoff run` on every configuration in `signoff/`.
 
 ## Open work
 
-`signoff/pending` is the complete list. Every row that misses at ss_hot or at the twelve supply and
-temperature ends comes from the core's headroom and from gm that follows 1/R only at the trim
-point, and waits for the core's redesign for the whole range. The noise stretch goal is missed
-(three recorded attempts in `doc/failures/noise-stretch.rst`). The wake testbenches still start
-from the supply ramp, because the receiver's operating point does not converge at ss_cold
-(`doc/failures/wake-start-ss-cold.rst`). The same kind of failure leaves the trim and cmfb
-testbenches without a value at the ss_passive_low crossing (`doc/crossings.rst`). The
-post-amplifier's gain falls to 23.7 dB at ss_hot.
+`signoff/pending` is the complete list. The trimmed f0 drifts by -3.49 % at ss, 105 C, 1.08 V, a
+supply term of the bias core (three recorded attempts in `doc/failures/bias-core-supply-term.rst`).
+At ss_cold one mismatch sample of the wake testbenches and the model testbench's cell runs find no
+operating point. Node 4 carries more than the plan's 175 fF a side, the post-amplifier's gain misses
+26 dB within 0.5 dB at every corner, and the noise stretch goal is missed. The wake testbenches
+still start from the supply ramp, and the start from an operating point was not tried again on the
+redesigned core. The device headroom table (`doc/headroom.rst`, `make headroom`) names every
+device still short of its 50 mV: the input pairs keep 0 to 45 mV over the allowance for the signal,
+and the cascodes at ff, 105 C work in triode and are judged by the cell's gain. The start-up
+calibration and the adjacent-channel notch are not built.
 
 A fresh-clone `.ci/run` of commit f48824f with an empty HOME passed in 1199 s (20 minutes) of wall
 time and 124.6 CPU-minutes on 8 cores, with both configurations SIGNOFF OPEN and nothing failing
