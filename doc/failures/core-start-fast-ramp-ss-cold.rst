@@ -27,7 +27,8 @@ nor railed amplifiers.
 Fix
 ---
 
-None yet, and nothing was tried. The rows core_start_cm1_fast and core_start_cm2_fast stay pending
-at ss_cold. The candidates belong to the core's redesign for the operating range: more tail headroom
-at ss_cold, a steered share that can outweigh a crushed tail, or integrators that cannot wind up to
-the rail during the clear.
+The redesigned cell biases its fixed loads from a half cell on its own inputs, so a crushed tail
+turns its own fixed loads down with it and cannot lift the node it drives (the note on the node 1
+and node 2 limit cycle). On the redesigned core every node sits within 8 mV of vcm at the end of
+the clear after both ramps at all four corners (sign-off run of commit d9fa5e5, schematic around
+the extracted core), and the rows are no longer pending.
