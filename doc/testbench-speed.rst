@@ -597,3 +597,15 @@ one remaining window.
 
 The comparator's edge did not stop ngspice at the 2 ns limit at ff_hot (0.599 us, 25.6 mV), and
 the stop of ``doc/failures/wake-tone-timestep.rst`` did not come back.
+
+Newton iterations on the redesigned core
+----------------------------------------
+
+The redesigned core's operating points seldom converge from the running state in ngspice's 100
+Newton iterations, and a failed one falls back to a transient of the whole receiver. wake_idle at
+tt and its eight samples took 1840 s of ngspice time (49.8 to 498.9 s a run, the slow ones with
+four or five transient fallbacks) in the sign-off run of commit d9fa5e5, and 510 s (37.9 to
+97.3 s) with ``itl1=300`` in every configuration's options, on the same commit and the same
+machine. The second run had the machine to itself, the first shared it with other runs. The
+figures agree: the margin was 44.6349 mV in both, node 1's common mode 1.5814 and 1.5822 mV, and
+the largest flag level over the samples 7.62e-8 of the supply in both.
