@@ -608,4 +608,4 @@ four or five transient fallbacks) in the sign-off run of commit d9fa5e5, and 510
 97.3 s) with ``itl1=300`` in every configuration's options, on the same commit and the same
 machine. The second run had the machine to itself, the first shared it with other runs. The
 figures agree: the margin was 44.6349 mV in both, node 1's common mode 1.5814 and 1.5822 mV, and
-the largest flag level over the samples 7.62e-8 of the supply in both.
+the largest flag level over the samples 7.64e-8 and 7.62e-8 of the supply.
