@@ -602,10 +602,12 @@ Newton iterations on the redesigned core
 ----------------------------------------
 
 The redesigned core's operating points seldom converge from the running state in ngspice's 100
-Newton iterations, and a failed one falls back to a transient of the whole receiver. wake_idle at
-tt and its eight samples took 1840 s of ngspice time (49.8 to 498.9 s a run, the slow ones with
-four or five transient fallbacks) in the sign-off run of commit d9fa5e5, and 510 s (37.9 to
-97.3 s) with ``itl1=300`` in every configuration's options, on the same commit and the same
-machine. The second run had the machine to itself, the first shared it with other runs. The
-figures agree: the margin was 44.6349 mV in both, node 1's common mode 1.5814 and 1.5822 mV, and
-the largest flag level over the samples 7.64e-8 and 7.62e-8 of the supply.
+Newton iterations, and a failed one falls back to a transient of the whole receiver, so every
+configuration's options now allow 300 (``itl1=300``). The figures did not move: the fresh-clone
+CI run of commit f842767 printed the same sign-off values, value for value, as the sign-off run of
+commit d9fa5e5 without it. The time did not fall where it counts. wake_idle at tt and its eight
+samples took 1840 s of ngspice time in the run of commit d9fa5e5 (49.8 to 498.9 s a run) and
+2127 s in the CI run (69.5 to 607.3 s), both with the extracted core. A run of the same testbench
+with every block as schematic and ``itl1=300`` took 510 s (37.9 to 97.3 s), so the extracted core,
+not the operating point, makes samples 3, 5 and 7 slow: their transients take 500 to 600 s with
+no transient fallback. Where their steps go was not found.

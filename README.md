@@ -222,8 +222,10 @@ device still short of its 50 mV: the input pairs keep 0 to 45 mV over the allowa
 and the cascodes at ff, 105 C work in triode and are judged by the cell's gain. The start-up
 calibration and the adjacent-channel notch are not built.
 
-A fresh-clone `.ci/run` of commit f48824f with an empty HOME passed in 1199 s (20 minutes) of wall
-time and 124.6 CPU-minutes on 8 cores, with both configurations SIGNOFF OPEN and nothing failing
-outside `signoff/pending`. Its sign-off figures equal those of the tables above, value for value.
+A fresh-clone `.ci/run` of commit f842767 with an empty HOME passed (exit 0) in 3620 s (60 minutes)
+of wall time and 361.3 CPU-minutes on 8 cores, with the receiver's configuration SIGNOFF OPEN,
+nothing failing outside `signoff/pending`, and the gyrator's SIGNOFF PASS. That is over CI's
+budget of about 30 minutes and 150 CPU-minutes, and stands in `signoff/pending`. Its sign-off
+figures equal those of the tables above, value for value.
 `.ci/run` prints each testbench's wall time, the whole run's wall time and its CPU time. Where
 the CPU time goes, and what each speed-up changed, is in `doc/testbench-speed.rst`.
