@@ -9,9 +9,9 @@ xbias vdd 0 vdd 0 0 0 vbn vbn_u vcm vcn bias
 ecm vcore 0 vcm 0 1
 vip inp vcore dc 0 ac 0.5
 vin inn vcore dc 0 ac -0.5
-x1 vdd 0 inp inn outp outn vbn vcn cmg gmcell units=1 strong=0
+x1 vdd 0 inp inn outp outn vbn vcn cmg gmcell units=1
 xcm1 vdd 0 outp outn vcm cmg vbn cmamp ciw=65u
-x2 vdd 0 inp inn op2 on2 vbn vcn cmg2 gmcell units=1 strong=0
+x2 vdd 0 inp inn op2 on2 vbn vcn cmg2 gmcell units=1
 xcm2 vdd 0 op2 on2 vcm cmg2 vbn cmamp ciw=65u
 vo2p op2 vcore 0
 vo2n on2 vcore 0

@@ -42,7 +42,7 @@ evc vc 0 vcm 0 1
 * unit cell, inputs driven, outputs shorted
 vuip uip vc dc 0 ac 0.5
 vuin uin vc dc 0 ac -0.5
-xua vdd 0 uip uin uop uon vbn vcn cmua gmcell units=1 strong=0
+xua vdd 0 uip uin uop uon vbn vcn cmua gmcell units=1
 xcmua vdd 0 uop uon vcm cmua vbn cmamp ws=8u ciw=65u
 vuop uop usp 0
 vuon uon usn 0
@@ -52,7 +52,7 @@ cusn usn 0 1
 * unit cell, inputs held, current into the outputs
 vubp ubp vc 0
 vubn ubn vc 0
-xub vdd 0 ubp ubn ubop ubon vbn vcn cmub gmcell units=1 strong=0
+xub vdd 0 ubp ubn ubop ubon vbn vcn cmub gmcell units=1
 xcmub vdd 0 ubop ubon vcm cmub vbn cmamp ws=8u ciw=65u
 iubp 0 ubop dc 0 ac 0.5u
 iubn 0 ubon dc 0 ac -0.5u
@@ -60,7 +60,7 @@ iubn 0 ubon dc 0 ac -0.5u
 * cell of g7 and g8, inputs driven, outputs shorted
 vsip sip vc dc 0 ac 0.5
 vsin sin vc dc 0 ac -0.5
-xsa vdd 0 sip sin sop son vbn vcn cmsa gmcell units=6 strong=0 lin=0.35u
+xsa vdd 0 sip sin sop son vbn vcn cmsa gmcell units=6 lin=0.35u
 xcmsa vdd 0 sop son vcm cmsa vbn cmamp ws=8u ciw=65u
 vsop sop ssp 0
 vson son ssn 0
@@ -70,7 +70,7 @@ cssn ssn 0 1
 * cell of g7 and g8, inputs held, current into the outputs
 vsbp sbp vc 0
 vsbn sbn vc 0
-xsb vdd 0 sbp sbn sbop sbon vbn vcn cmsb gmcell units=6 strong=0 lin=0.35u
+xsb vdd 0 sbp sbn sbop sbon vbn vcn cmsb gmcell units=6 lin=0.35u
 xcmsb vdd 0 sbop sbon vcm cmsb vbn cmamp ws=8u ciw=65u
 isbp 0 sbop dc 0 ac 0.5u
 isbn 0 sbon dc 0 ac -0.5u

@@ -11,7 +11,7 @@ rsn sn in3n 1k
 * one unit cell on the trimmed bias with its outputs held, for gm
 vgp gp vcore dc 0 ac 0.5
 vgn gn vcore dc 0 ac -0.5
-xunit vdd 0 gp gn gop gon vbn_f vcn cmu gmcell units=1 strong=0
+xunit vdd 0 gp gn gop gon vbn_f vcn cmu gmcell units=1
 xcmu vdd 0 gop gon vcm cmu vbn_f cmamp
 vgop gop vcore 0
 vgon gon vcore 0

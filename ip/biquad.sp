@@ -1,9 +1,9 @@
 * Devrez Neag 2 biquad
 
 * node 2's common-mode amplifier
-* Global, because the model testbench places the same amplifier. Its 0.75 um pairs and 92 um
-* capacitor lower the loop's crossover and its integrator's zero, because at 1 um and 65 um the
-* loop had 44 degrees at ss, -40 C, 1.32 V. Pairs of 0.5 um crushed their tails at ff_hot.
+* Global, because the model testbench places the same amplifier. Its 2 um wide pairs and 92 um
+* capacitor keep the loop's crossover and its integrator's zero low. With 4 um wide pairs the
+* loop had 43 degrees at tt.
 .param node2_ws=2u node2_ciw=92u
 
 * Receiver mode drives in3 and holds in1 and in2 at vcm. The band-pass is taken from node 1
@@ -12,15 +12,15 @@
 + cm1c cm1g cm2c cm2g cm3c cm3g cm4c cm4g g3units=1.84
 
 * node 1 cells
-xg1 vdd vss in1p in1n out1p out1n vbn vcn cm1g gmcell units=2 strong=0
-xg5 vdd vss out2n out2p out1p out1n vbn vcn cm1g gmcell units=4 strong=0
+xg1 vdd vss in1p in1n out1p out1n vbn vcn cm1g gmcell units=2
+xg5 vdd vss out2n out2p out1p out1n vbn vcn cm1g gmcell units=4
 
 * node 2 cells
 * g3 is two units less the output conductance of the 18 units on nodes 1 and 2 and the
 * post-amp's input, measured at typical, so that Qp is 2 there
-xg2 vdd vss out1p out1n out2p out2n vbn vcn cm2g gmcell units=4 strong=0
-xg3 vdd vss out2n out2p out2p out2n vbn vcn cm2g gmcell units={g3units} strong=0
-xg4 vdd vss in2p in2n out2p out2n vbn vcn cm2g gmcell units=2 strong=0
+xg2 vdd vss out1p out1n out2p out2n vbn vcn cm2g gmcell units=4
+xg3 vdd vss out2n out2p out2p out2n vbn vcn cm2g gmcell units={g3units}
+xg4 vdd vss in2p in2n out2p out2n vbn vcn cm2g gmcell units=2
 
 * gyrator with g8 into node 2
 xgyr vdd vss in3p in3n n4p n4n n3p n3n out2p out2n vbn vcn cm2g cm3g cm4g gyrator

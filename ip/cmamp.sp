@@ -22,7 +22,7 @@ xsr2 out vcm tailn vss sg13_lv_nmos w={ws} l={ls} ng=1
 xmdd side side vdd vdd sg13_lv_pmos w={18u*(np-nd)} l=2u ng={3*(np-nd)}
 
 * proportional tails
-* a mirror unit each, so the diode's gm puts the pole at out, where every steered load gate of
+* np mirror units each, so the diode's gm puts the pole at out, where every steered load gate of
 * the node hangs, well above the loop's crossover
 xtp tailp vbn vss vss sg13_lv_nmos w={24u*np} l=2u ng={4*np}
 xtn tailn vbn vss vss sg13_lv_nmos w={24u*np} l=2u ng={4*np}
@@ -51,7 +51,8 @@ xsource out int vdd vdd sg13_lv_pmos w=12u l=2u ng=2
 * output diode
 * A node above vcm takes current from the vcm side and the source adds to out, so out rises and
 * turns the loads down. 18u carries the pairs' unit less the source's share near the density of
-* the cells' fixed load bias, so out rests where the steered loads need it.
+* the cells' fixed load bias, so out rests where the steered loads need it. nd units fewer make
+* the diode denser, so out can pull the loads further (node 4 at 1.08 V and 105 C).
 xmd out out vdd vdd sg13_lv_pmos w={18u*(np-nd)} l=2u ng={3*(np-nd)}
 
 * estimated wire loads

@@ -1,16 +1,14 @@
 * Devrez gm cell
 
-* One fully differential transconductor of `units` unit cells (157 uS each at typical).
-* strong=0 runs each input device at the bias core's current, at the reference device's density.
-* strong=1 runs the same pair at 1.5 times that current for the cells that drive node 3 and
-* node 4 at 40 MHz. A quarter of each load hangs on cmg, which the node's common-mode amplifier
-* drives. Every cell on a node shares that cmg, so a node has one common-mode loop.
-.subckt gmcell vdd vss inp inn outp outn vbn vcn cmg units=1 strong=0 lin=0.4u
-.param share={2 + strong}
+* One fully differential transconductor of `units` unit cells (157 uS each at typical), each
+* input device at the bias core's current and the reference device's density. A quarter of each
+* load hangs on cmg, which the node's common-mode amplifier drives. Every cell on a node shares
+* that cmg, so a node has one common-mode loop.
+.subckt gmcell vdd vss inp inn outp outn vbn vcn cmg units=1 lin=0.4u
 .param fingers={max(1, floor(units + 0.5))}
-.param tailw={24u*share*units}
-.param loadw={9u*share*units}
-.param tunew={3u*share*units}
+.param tailw={48u*units}
+.param loadw={18u*units}
+.param tunew={6u*units}
 
 * input pair
 * W/L 6 equals the bias core's reference device, so gm follows 1/R. The pair's Vgs is set by
@@ -27,14 +25,15 @@ xtail tail vbn vss vss sg13_lv_nmos w={tailw} l=2u ng={max(1, floor(tailw/6u + 0
 
 * cascodes
 * The pair's Vds and the cascode's add up to the pair's Vgs, because inputs and outputs sit at
-* vcm. vcn gives the pair 50 mV beyond saturation, and at ff, 105 C the cascode works near the
-* edge of triode with a gm/gds of about 4, which still keeps A0 near 50.
+* vcm. vcn puts the pair's Vds about 20 to 65 mV over its Vdsat, and at ff, 105 C the cascode
+* works in triode with a gm/gds of about 4, which keeps A0 near 50 (device headroom table).
 xcas1 outn vcn dp vss sg13_lv_nmos w={6.4u*units} l=0.4u ng={fingers}
 xcas2 outp vcn dn vss sg13_lv_nmos w={6.4u*units} l=0.4u ng={fingers}
 
 * loads
 * Three quarters of each load on the fixed bias pb, one quarter on cmg. 24u/2u a side per unit
-* keeps Vdsat near 0.16 V at ss, 105 C, where the loads have 0.37 V.
+* keeps them 67 mV or more over their Vdsat and the signal at every point of the device
+* headroom table.
 xload1 outn pb vdd vdd sg13_lv_pmos w={loadw} l=2u ng={max(1, floor(loadw/6u + 0.5))}
 xload2 outp pb vdd vdd sg13_lv_pmos w={loadw} l=2u ng={max(1, floor(loadw/6u + 0.5))}
 xtune1 outn cmg vdd vdd sg13_lv_pmos w={tunew} l=2u ng={max(1, floor(tunew/6u + 0.5))}
@@ -47,7 +46,7 @@ xtune2 outp cmg vdd vdd sg13_lv_pmos w={tunew} l=2u ng={max(1, floor(tunew/6u + 
 * the tails, and one under a device at vcm held the loads on while a low node 1 starved g2's
 * tail, so nodes 1 and 2 swung 0.5 V in a limit cycle.
 xpbd pb pb vdd vdd sg13_lv_pmos w=24u l=2u ng=4
-xpbr1 pb inp pbt vss sg13_lv_nmos w={6*lin/share} l={lin} ng=1
-xpbr2 pb inn pbt vss sg13_lv_nmos w={6*lin/share} l={lin} ng=1
+xpbr1 pb inp pbt vss sg13_lv_nmos w={3*lin} l={lin} ng=1
+xpbr2 pb inn pbt vss sg13_lv_nmos w={3*lin} l={lin} ng=1
 xpbs pbt vbn vss vss sg13_lv_nmos w=24u l=2u ng=4
 .ends gmcell

@@ -25,8 +25,8 @@ xg6c1 n4n vcn g6dp vss sg13_lv_nmos w=48u l=0.4u ng=8
 xg6c2 n4p vcn g6dn vss sg13_lv_nmos w=48u l=0.4u ng=8
 * loads
 * Three quarters of each load on a fixed bias, one quarter on the common-mode loop. The gm cell's
-* 24u/2u a unit would put three times the drains on node 4, so g6 keeps 64u a side at L=1u,
-* which still leaves 50 mV at ss, 105 C, 1.08 V.
+* 24u/2u a unit would put three times the drains on node 4, so g6 keeps 64u a side at L=1u.
+* At ss, 105 C, 1.08 V that leaves the fixed loads 19 mV over their Vdsat and the signal allowance.
 xg6l1 n4n g6pa vdd vdd sg13_lv_pmos w=24u l=1u ng=3
 xg6l2 n4p g6pa vdd vdd sg13_lv_pmos w=24u l=1u ng=3
 xg6l3 n4n g6pb vdd vdd sg13_lv_pmos w=24u l=1u ng=3
@@ -51,8 +51,8 @@ xg6psb g6ptb vbn vss vss sg13_lv_nmos w=24u l=2u ng=4
 * Six units, so each tail carries the 45 uA that C3 takes at 40 MHz with margin, at the
 * reference density, whose tails keep their Vds. Four units at 1.5 times the current put their
 * tails 44 mV lower, into triode at ss, 105 C, 1.08 V. L=0.35u keeps their gates on node 4 small.
-xg7 vdd vss n4p n4n n3p n3n vbn vcn cm3g gmcell units=6 strong=0 lin=0.35u
-xg8 vdd vss n4p n4n o2p o2n vbn vcn cm2g gmcell units=6 strong=0 lin=0.35u
+xg7 vdd vss n4p n4n n3p n3n vbn vcn cm3g gmcell units=6 lin=0.35u
+xg8 vdd vss n4p n4n o2p o2n vbn vcn cm2g gmcell units=6 lin=0.35u
 
 * C3
 * 5 pF a side to ground, 57.7 um square at 1.5 fF/um2

@@ -1,6 +1,6 @@
 # Gyrator core layout
 
-# Device sizes as in ip/gmcell.sp (units=6 strong=0 lin=0.35u) and ip/gyrator.sp:
+# Device sizes as in ip/gmcell.sp (units=6 lin=0.35u) and ip/gyrator.sp:
 # kind, total width (um), length (um), fingers
 set size {
     gm_in   {sg13_lv_nmos 12.6 0.35 6}
