@@ -33,14 +33,37 @@ proc trim::set_code {} {
 # Every sweep starts on a new, empty plot: an AC run whose operating point fails leaves the
 # last plot current, and its f0 would be read again. A code with no f0 ends the session.
 proc trim::sweep {response} {
+    set analysis [list "ac dec 50 4meg 25meg" "let trimh = $response" \
+        "let trimim = imag(trimh)" "let trimf0 = 0" \
+        "meas ac trimf0 when trimim=0 from=4meg to=25meg"]
     return [list {*}[set_code] \
         "  setplot new" \
-        "  ac dec 50 4meg 25meg" \
-        "  let trimh = $response" \
-        "  let trimim = imag(trimh)" "  let trimf0 = 0" \
-        "  meas ac trimf0 when trimim=0 from=4meg to=25meg" \
+        {*}[indent $analysis] \
+        {*}[retry trimf0 $analysis] \
         "  echo \"trim_search code=\$trimcode f0=\$&trimf0\"" \
         "  if trimf0 = 0" "    quit 1" "  end"]
+}
+
+proc trim::indent {lines {depth 1}} {
+    set out {}
+    foreach line $lines {
+        lappend out "[string repeat {  } $depth]$line"
+    }
+    return $out
+}
+
+# Control lines that run a failed analysis once more with gmin stepping
+#
+# The configurations go straight to source stepping, which at ss with rppd and MIM at their low
+# end left one mismatch sample's operating point unsolved at one code, and ngspice's transient
+# fallback failed too. Gmin stepping solves it, so a point whose result is still zero is tried
+# with it before the search gives up, and the configurations' gminsteps=0 is put back after.
+proc trim::retry {result analysis} {
+    return [list "  if $result = 0" \
+        "    echo \"trim_retry code=\$trimcode\"" \
+        "    option gminsteps=10" "    setplot new" \
+        {*}[indent $analysis 2] \
+        "    option gminsteps=0" "  end"]
 }
 
 # Write the ngspice control lines of the trim search
@@ -62,9 +85,9 @@ proc trim::search {response vdd temp} {
     lappend lines "while \$trimhi - \$trimlo > 1"
     lappend lines "  let trimmid = floor((\$trimlo + \$trimhi)/2)" "  set trimcode = \"\$&trimmid\""
     lappend lines {*}[set_code]
-    lappend lines "  setplot new" "  let trimim = 0" \
-        "  ac lin 1 $target $target" \
-        "  let trimh = $response" "  let trimim = imag(trimh)" \
+    set analysis [list "let trimim = 0" "ac lin 1 $target $target" \
+        "let trimh = $response" "let trimim = imag(trimh)"]
+    lappend lines "  setplot new" {*}[indent $analysis] {*}[retry trimim $analysis] \
         "  echo \"trim_sign code=\$trimcode im=\$&trimim\""
     lappend lines "  if trimim = 0" "    quit 1" "  end"
     lappend lines "  if trimim < 0" "    set trimhi = \$trimcode" "  else" \

@@ -187,6 +187,14 @@ test search-lines {the search runs at 1.2 V and 27 C, one AC point at 10 MHz, an
         [regexp {set trimf0best = \$trimf0hi} $text]
 } -result {1 1 1 1 1 1 1}
 
+test search-retry-lines {a point with no phase or no f0 runs once more with gmin stepping, which is then put back} -body {
+    set text [trim::search {v(a)/v(b)} 1.08 -40]
+    list [regexp -all {if trimim = 0\n    echo "trim_retry code=\$trimcode"\n    option gminsteps=10\n} $text] \
+        [regexp -all {if trimf0 = 0\n    echo "trim_retry code=\$trimcode"\n    option gminsteps=10\n} $text] \
+        [regexp -all {option gminsteps=10\n} $text] [regexp -all {option gminsteps=0\n  end\n} $text] \
+        [regexp {option gminsteps=0\n  end\n  echo "trim_sign} $text]
+} -result {1 2 3 3 1}
+
 test search-garbled-vdd {a supply that is no number fails} -body {
     trim::search {v(a)} 1.2V 27
 } -returnCodes error -match glob -result {*vdd is not a number*}
