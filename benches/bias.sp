@@ -12,7 +12,7 @@ r2 drive2 trim2 1k
 r1 drive1 trim1 1k
 r0 drive0 trim0 1k
 
-xdut vdd 0 trim3 trim2 trim1 trim0 vbn_f vbn_u vcm vcn bias
+xdut vdd 0 trim3 trim2 trim1 trim0 vbn_f vbn_u vcm vcn vbp_u bias
 
 * tail and cascode loads
 xlfa 0 vbn_f 0 0 sg13_lv_nmos w=560u l=2u ng=70

@@ -9,7 +9,7 @@
 * supply and the bias block at the mid-scale code
 vdd vdd 0 {vsup}
 vdut vdd dutvdd 0
-xbias vdd 0 vdd 0 0 0 vbn_f vbn vcm vcn bias
+xbias vdd 0 vdd 0 0 0 vbn_f vbn vcm vcn vbp_u bias
 .nodeset v(xbias.kick)=0 v(xbias.run)=1.2 v(xbias.sense)=1.2
 
 * drive the inputs through the detector source resistance

@@ -6,7 +6,7 @@ vdd vdd 0 pwl 0 0 10n 0 {10n+tramp} {vsup}
 
 * mid-scale code, trim3 strapped to the supply
 * A plain deck cannot run the trim search, so every corner starts at code 8.
-xbias vdd 0 vdd 0 0 0 vbn_f vbn_u vcm vcn bias
+xbias vdd 0 vdd 0 0 0 vbn_f vbn_u vcm vcn vbp_u bias
 
 * filter in receiver mode, in1 and in2 at vcm
 xbq vdd 0 vcm vcm vcm vcm in3p in3n out1p out1n out2p out2n n4p n4n vbn_f vcm vcn

@@ -6,11 +6,11 @@
 vdd vdd 0 {vsup}
 
 * bias block at the mid-scale code
-xbias vdd 0 vdd 0 0 0 vbn_f vbn vcm vcn bias
+xbias vdd 0 vdd 0 0 0 vbn_f vbn vcm vcn vbp_u bias
 .nodeset v(xbias.kick)=0 v(xbias.run)=1.2 v(xbias.sense)=1.2
 
 * post-amplifier, idle, for the output common mode and refp/refn
-xamp vdd 0 vcm vcm outp outn vbn refp refn postamp
+xamp vdd 0 vcm vcm outp outn vbp_u refp refn postamp
 
 * sine on the output common mode
 * The envelope is a staircase in units of the replica's Vth: zero to 3 us, a step to pi/2 at

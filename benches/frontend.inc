@@ -13,10 +13,10 @@ vt0 trim0 0 {vsup*(trim - 2*floor(trim/2))}
 
 * bias, biquad and its loads
 * in1 and in2 sit at vcm in receiver mode
-xbias vdd 0 trim3 trim2 trim1 trim0 vbn_f vbn_u vcm vcn bias
+xbias vdd 0 trim3 trim2 trim1 trim0 vbn_f vbn_u vcm vcn vbp_u bias
 xbq vdd 0 vcm vcm vcm vcm in3p in3n out1p out1n out2p out2n n4p n4n vbn_f vcm vcn
 + cm1c cm1g cm2c cm2g cm3c cm3g cm4c cm4g biquad g3units={g3units}
-xpa vdd 0 out1p out1n pap pan vbn_u refp refn postamp
+xpa vdd 0 out1p out1n pap pan vbp_u refp refn postamp
 xdet vdd 0 pap pan det vbn_u detector
 xrep vdd 0 refp refn rep vbn_u detector
 .include ../ip/biquad.sp
@@ -36,5 +36,5 @@ ibrk4 0 cm4g dc 0 ac {isw*(brk==4)}
 * running state of the bias and the core
 .include state.inc
 xstate xbias.kick xbias.run xbias.sense xbias.pg_f xbias.foot_f xbias.sel_f xbias.d2_f xbias.vbc_f
-+ xbias.sb_f xbias.pg_u xbias.top_u xbias.foot_u xbias.d2_u xbias.vbc_u xbias.sb_u
++ xbias.sb_f vbp_u xbias.top_u xbias.foot_u xbias.d2_u xbias.vbc_u xbias.sb_u
 + out1p out1n out2p out2n xbq.n3p xbq.n3n n4p n4n cm1c cm2c cm3c cm4c state

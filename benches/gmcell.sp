@@ -2,7 +2,7 @@
 * bias block at the mid-scale code
 .param vsup={vdd}
 vdd vdd 0 {vsup}
-xbias vdd 0 vdd 0 0 0 vbn vbn_u vcm vcn bias
+xbias vdd 0 vdd 0 0 0 vbn vbn_u vcm vcn vbp_u bias
 .nodeset v(xbias.kick)=0 v(xbias.run)=1.2 v(xbias.sense)=1.2
 
 * open outputs for A0, held outputs for gm

@@ -196,29 +196,30 @@ proc model::step {centroid point factor} {
     return $out
 }
 
-# Post-amplifier magnitude: gain, two equal coupling corners, three equal stage poles
-proc model::postamp_gain {f gain fhp fpole} {
-    set x [expr {$f / $fhp}]
-    set y [expr {$f / $fpole}]
-    return [expr {$gain * $x * $x / (1 + $x * $x) / pow(1 + $y * $y, 1.5)}]
+# Post-amplifier magnitude: gain, the input coupling corner, two equal lower coupling corners
+# and two equal stage poles
+proc model::postamp_gain {f gain fhp1 fhp2 fpole} {
+    set x1 [expr {double($f) / $fhp1}]
+    set x2 [expr {double($f) / $fhp2}]
+    set y [expr {double($f) / $fpole}]
+    return [expr {$gain * $x1 / sqrt(1 + $x1 * $x1) * $x2 * $x2 / (1 + $x2 * $x2) / (1 + $y * $y)}]
 }
 
 proc model::postamp_error {points logparams} {
-    lassign $logparams lgain lfhp lfpole
+    set params [lmap value $logparams {expr {exp($value)}}]
     set sum 0.0
     foreach {f gain} $points {
-        set fit [postamp_gain $f [expr {exp($lgain)}] [expr {exp($lfhp)}] [expr {exp($lfpole)}]]
-        set sum [expr {$sum + pow(log($fit / $gain), 2)}]
+        set sum [expr {$sum + pow(log([postamp_gain $f {*}$params] / $gain), 2)}]
     }
     return $sum
 }
 
 # Fit the post-amplifier's response, frequency and magnitude pairs
 #
-# Returns gain, fhp, fpole and the worst error of the fit in dB.
+# Returns gain, fhp1, fhp2, fpole and the worst error of the fit in dB.
 proc model::fit_postamp {points} {
-    if {[llength $points] < 8 || [llength $points] % 2} {
-        error "model: the post-amplifier fit needs four or more frequency and gain pairs"
+    if {[llength $points] < 10 || [llength $points] % 2} {
+        error "model: the post-amplifier fit needs five or more frequency and gain pairs"
     }
     set peak 0.0
     set fpeak 0.0
@@ -230,20 +231,22 @@ proc model::fit_postamp {points} {
             set fpeak $f
         }
     }
-    set start [list [expr {log($peak)}] [expr {log($fpeak / 4)}] [expr {log($fpeak * 4)}]]
-    lassign [simplex [list model::postamp_error $points] $start {0.3 0.5 0.5}] best
-    lassign $best lgain lfhp lfpole
-    set gain [expr {exp($lgain)}]
-    set fhp [expr {exp($lfhp)}]
-    set fpole [expr {exp($lfpole)}]
+
+    # start from the peak, the corners spread around it
+    set start [list [expr {log($peak)}] [expr {log($fpeak / 5)}] [expr {log($fpeak / 30)}] \
+        [expr {log($fpeak * 8)}]]
+    lassign [simplex [list model::postamp_error $points] $start {0.3 0.5 0.5 0.5}] best
+    lassign [lmap value $best {expr {exp($value)}}] gain fhp1 fhp2 fpole
+
+    # worst error over every point
     set worst 0.0
     foreach {f measured} $points {
-        set error [expr {abs(20 * log10([postamp_gain $f $gain $fhp $fpole] / $measured))}]
+        set error [expr {abs(20 * log10([postamp_gain $f $gain $fhp1 $fhp2 $fpole] / $measured))}]
         if {$error > $worst} {
             set worst $error
         }
     }
-    return [dict create gain $gain fhp $fhp fpole $fpole worst_db $worst]
+    return [dict create gain $gain fhp1 $fhp1 fhp2 $fhp2 fpole $fpole worst_db $worst]
 }
 
 # Detector law: level + slope * knee * ln(cosh(v / knee)) + curve * v^2
@@ -515,9 +518,9 @@ proc model::fit_chain {chain} {
     # post-amplifier
     set amp [fit_postamp [dict get $chain postamp]]
     dict set p gain [dict get $amp gain]
-    dict set p fhp1 [dict get $amp fhp]
-    dict set p fhp2 [dict get $amp fhp]
-    dict set p fpole [dict get $amp fpole]
+    foreach name {fhp1 fhp2 fpole} {
+        dict set p $name [dict get $amp $name]
+    }
     dict set p postamp_worst_db [dict get $amp worst_db]
 
     # detector and replica

@@ -10,12 +10,12 @@ vt3 trim3 0 {vsup*floor(trim/8)}
 vt2 trim2 0 {vsup*(floor(trim/4) - 2*floor(trim/8))}
 vt1 trim1 0 {vsup*(floor(trim/2) - 2*floor(trim/4))}
 vt0 trim0 0 {vsup*(trim - 2*floor(trim/2))}
-xbias vdd 0 trim3 trim2 trim1 trim0 vbn vbn_u vcm vcn bias
+xbias vdd 0 trim3 trim2 trim1 trim0 vbn vbn_u vcm vcn vbp_u bias
 
 * running state of the bias cores
 .include state.inc
 xbias_state xbias.kick xbias.run xbias.sense xbias.pg_f xbias.foot_f xbias.sel_f xbias.d2_f
-+ xbias.vbc_f xbias.sb_f xbias.pg_u xbias.top_u xbias.foot_u xbias.d2_u xbias.vbc_u xbias.sb_u
++ xbias.vbc_f xbias.sb_f vbp_u xbias.top_u xbias.foot_u xbias.d2_u xbias.vbc_u xbias.sb_u
 + bias_state
 
 * node common mode for the drives

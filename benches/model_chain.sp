@@ -4,19 +4,19 @@
 * supply and the bias block
 * The chain runs from the untrimmed twin, so the code does not matter here.
 vdd vdd 0 {vsup}
-xbias vdd 0 vdd 0 0 0 vbn_f vbn vcm vcn bias
+xbias vdd 0 vdd 0 0 0 vbn_f vbn vcm vcn vbp_u bias
 
 * running state of the bias cores
 .include state.inc
 xbias_state xbias.kick xbias.run xbias.sense xbias.pg_f xbias.foot_f xbias.sel_f xbias.d2_f
-+ xbias.vbc_f xbias.sb_f xbias.pg_u xbias.top_u xbias.foot_u xbias.d2_u xbias.vbc_u xbias.sb_u
++ xbias.vbc_f xbias.sb_f vbp_u xbias.top_u xbias.foot_u xbias.d2_u xbias.vbc_u xbias.sb_u
 + bias_state
 
 * post-amplifier from node 1's common mode, loaded by the detector and its replica
 evc vc 0 vcm 0 1
 vpip pip vc dc 0 ac 0.5
 vpin pin vc dc 0 ac -0.5
-xpa vdd 0 pip pin pop pon vbn refp refn postamp
+xpa vdd 0 pip pin pop pon vbp_u refp refn postamp
 xpd vdd 0 pop pon pdet vbn detector
 xrd vdd 0 refp refn rep vbn detector
 xgp 0 pdet 0 0 sg13_lv_nmos w=20u l=2u ng=4

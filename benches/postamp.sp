@@ -7,7 +7,7 @@ vdd vdd 0 {vsup}
 vpa vdda 0 {vsup}
 
 * bias block at the mid-scale code
-xbias vdd 0 vdd 0 0 0 vbn_f vbn vcm vcn bias
+xbias vdd 0 vdd 0 0 0 vbn_f vbn vcm vcn vbp_u bias
 .nodeset v(xbias.kick)=0 v(xbias.run)=1.2 v(xbias.sense)=1.2
 
 * node 1 through the biquad's output impedance at f0
@@ -23,7 +23,7 @@ xrdn n1n sn 0 rhigh w=0.5u l=368u
 
 * post-amplifier, the p input through a probe for its admittance
 vprobe n1p inp 0
-xdut vdda 0 inp n1n outp outn vbn refp refn postamp
+xdut vdda 0 inp n1n outp outn vbp_u refp refn postamp
 
 * main and replica detectors, each into a comparator gate
 xdet vdd 0 outp outn det vbn detector
@@ -33,7 +33,8 @@ xgr 0 rep 0 0 sg13_lv_nmos w=20u l=2u ng=4
 
 .control
 set num_threads=1
-save vdda n1p n1n inp outp outn refp refn vpa#branch vprobe#branch xdut.d1p xdut.d1n xdut.d2p xdut.d2n xdut.d3p xdut.d3n xdut.s1 xdut.s2 xdut.s3 xdut.vb
+save vdda n1p n1n inp outp outn refp refn vpa#branch vprobe#branch xdut.d1p xdut.d1n xdut.d2p xdut.d2n
++ xdut.c1p xdut.c2p xdut.s1 xdut.s2 xdut.vb
 
 * measure supply current and the divider
 op
@@ -43,11 +44,13 @@ let vth = (v(refp)-v(refn))*1e3
 let vth_ratio = (v(refp)-v(refn))/v(vdda)
 let cm_error = ((v(refp)+v(refn))/2 - (v(outp)+v(outn))/2)*1e3
 let cm1 = (v(xdut.d1p)+v(xdut.d1n))/2
-let cm3 = (v(xdut.d3p)+v(xdut.d3n))/2
+let cm2 = (v(xdut.d2p)+v(xdut.d2n))/2
 echo "stage1_cm_v = $&cm1"
-echo "stage3_cm_v = $&cm3"
+echo "stage2_cm_v = $&cm2"
 echo "tail1_v = $&v(xdut.s1)"
-echo "tail3_v = $&v(xdut.s3)"
+echo "tail2_v = $&v(xdut.s2)"
+echo "cascode1_source_v = $&v(xdut.c1p)"
+echo "cascode2_source_v = $&v(xdut.c2p)"
 echo "ref_cm_error_mv = $&cm_error"
 echo "vth_mv = $&vth"
 echo "vth_ratio = $&vth_ratio"

@@ -5,11 +5,11 @@
 
 * fast ramp, 100 ns
 vdd1 vdd1 0 pwl 0 0 10n 0 110n {vsup}
-xdut1 vdd1 0 vdd1 0 0 0 vbn_f1 vbn_u1 vcm1 vcn1 bias
+xdut1 vdd1 0 vdd1 0 0 0 vbn_f1 vbn_u1 vcm1 vcn1 vbp_u1 bias
 
 * slow ramp, 100 us
 vdd2 vdd2 0 pwl 0 0 10n 0 100.01u {vsup}
-xdut2 vdd2 0 vdd2 0 0 0 vbn_f2 vbn_u2 vcm2 vcn2 bias
+xdut2 vdd2 0 vdd2 0 0 0 vbn_f2 vbn_u2 vcm2 vcn2 vbp_u2 bias
 
 * tail and cascode loads
 xlf1a 0 vbn_f1 0 0 sg13_lv_nmos w=560u l=2u ng=70

@@ -32,13 +32,13 @@ xbias_state kick run sense pg_f foot_f sel_f d2_f vbc_f sb_f pg_u top_u foot_u d
 * steps (0.3 s against 3.4 s by source stepping at tt). Only testbenches whose analyses all run at
 * the trim point, or start from a supply ramp, use it: with it, the core's analyses at ss, 105 C
 * and 1.08 V found no operating point.
-.subckt chain_state vg g1p g1n s1 s2 s3 d1p d1n d2p d2n d3p d3n vb pap pan refp refn
-+ det det_a1 det_a2 det_src det_tail rep rep_a1 rep_a2 rep_src rep_tail
+.subckt chain_state vg vc vbt vt g1p g1n g2p g2n s1 s2 c1p c1n c2p c2n d1p d1n d2p d2n vb pap pan
++ refp refn det det_a1 det_a2 det_src det_tail rep rep_a1 rep_a2 rep_src rep_tail
 
 * post-amplifier, its loads following the supply
-.nodeset v(vg)={vsup-0.41} v(g1p)={vsup-0.41} v(g1n)={vsup-0.41} v(s1)=0.33 v(s2)=0.38 v(s3)=0.37
-.nodeset v(d1p)={vsup-0.35} v(d1n)={vsup-0.35} v(d2p)={vsup-0.35} v(d2n)={vsup-0.35}
-+ v(d3p)={vsup-0.35} v(d3n)={vsup-0.35}
+.nodeset v(vg)=0.55 v(vc)=0.68 v(vbt)=0.35 v(vt)=0.20 v(g1p)=0.55 v(g1n)=0.55 v(g2p)=0.55
++ v(g2n)=0.55 v(s1)=0.20 v(s2)=0.20 v(c1p)=0.36 v(c1n)=0.36 v(c2p)=0.36 v(c2n)=0.36
+.nodeset v(d1p)={vsup-0.30} v(d1n)={vsup-0.30} v(d2p)={vsup-0.30} v(d2n)={vsup-0.30}
 .nodeset v(vb)={0.75*vsup} v(pap)={0.75*vsup} v(pan)={0.75*vsup} v(refp)={0.82*vsup}
 + v(refn)={0.68*vsup}
 

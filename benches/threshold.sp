@@ -5,12 +5,12 @@
 
 * supply and the bias block as in the receiver
 vdd vdd 0 {vsup}
-xbias vdd 0 vdd 0 0 0 vbn_f vbn_u vcm vcn bias
+xbias vdd 0 vdd 0 0 0 vbn_f vbn_u vcm vcn vbp_u bias
 
 * running state of the bias cores
 .include state.inc
 xbias_state xbias.kick xbias.run xbias.sense xbias.pg_f xbias.foot_f xbias.sel_f xbias.d2_f
-+ xbias.vbc_f xbias.sb_f xbias.pg_u xbias.top_u xbias.foot_u xbias.d2_u xbias.vbc_u xbias.sb_u
++ xbias.vbc_f xbias.sb_f vbp_u xbias.top_u xbias.foot_u xbias.d2_u xbias.vbc_u xbias.sb_u
 + bias_state
 
 * tone envelopes, differential peak
@@ -37,7 +37,7 @@ xrdp n1p sp 0 rhigh w=0.5u l=368u
 xrdn n1n sn 0 rhigh w=0.5u l=368u
 
 * threshold chain as in the receiver
-xpa vdd 0 n1p n1n pap pan vbn_u refp refn postamp
+xpa vdd 0 n1p n1n pap pan vbp_u refp refn postamp
 xdet vdd 0 pap pan det vbn_u detector
 xrep vdd 0 refp refn rep vbn_u detector
 xcmp vdd 0 det rep cmp vbn_u comparator

@@ -29,12 +29,13 @@ xload wake_b wake vdd 0 sg13g2_inv_1
 * running state of the bias, the core and the rest of the receiver
 .include state.inc
 xstate xdut.xbias.kick xdut.xbias.run xdut.xbias.sense xdut.xbias.pg_f xdut.xbias.foot_f
-+ xdut.xbias.sel_f xdut.xbias.d2_f xdut.xbias.vbc_f xdut.xbias.sb_f xdut.xbias.pg_u
++ xdut.xbias.sel_f xdut.xbias.d2_f xdut.xbias.vbc_f xdut.xbias.sb_f xdut.vbp_u
 + xdut.xbias.top_u xdut.xbias.foot_u xdut.xbias.d2_u xdut.xbias.vbc_u xdut.xbias.sb_u
 + xdut.out1p xdut.out1n xdut.out2p xdut.out2n xdut.xbq.n3p xdut.xbq.n3n xdut.n4p xdut.n4n
 + xdut.cm1 xdut.cm2 xdut.cm3 xdut.cm4 state
-xchain xdut.xpa.vg xdut.xpa.g1p xdut.xpa.g1n xdut.xpa.s1 xdut.xpa.s2 xdut.xpa.s3 xdut.xpa.d1p
-+ xdut.xpa.d1n xdut.xpa.d2p xdut.xpa.d2n xdut.xpa.d3p xdut.xpa.d3n xdut.xpa.vb xdut.pap xdut.pan
+xchain xdut.xpa.vg xdut.xpa.vc xdut.xpa.vbt xdut.xpa.vt xdut.xpa.g1p xdut.xpa.g1n xdut.xpa.g2p
++ xdut.xpa.g2n xdut.xpa.s1 xdut.xpa.s2 xdut.xpa.c1p xdut.xpa.c1n xdut.xpa.c2p xdut.xpa.c2n
++ xdut.xpa.d1p xdut.xpa.d1n xdut.xpa.d2p xdut.xpa.d2n xdut.xpa.vb xdut.pap xdut.pan
 + xdut.refp xdut.refn xdut.det xdut.xdet.a1 xdut.xdet.a2 xdut.xdet.src xdut.xdet.tailmid
 + xdut.rep xdut.xrep.a1 xdut.xrep.a2 xdut.xrep.src xdut.xrep.tailmid chain_state
 xflagstate xdut.in3p xdut.in3n xdut.vcm3 xdut.xcmp.sidea xdut.xcmp.sideb xdut.xcmp.swing

@@ -6,7 +6,7 @@
 * Tap k lies rmid*ratio^(8-k) above the foot. With m2 cascoded the gm of m1 follows R^-0.9, so
 * a resistance ratio of 1.045 gives f0 steps of 3.5 to 3.9 % and the range reaches from code 14
 * at ss to code 3 at ff. rmid puts the filter's mid-scale f0 near 10 MHz at typical.
-.subckt bias vdd vss trim3 trim2 trim1 trim0 vbn_f vbn_u vcm vcn
+.subckt bias vdd vss trim3 trim2 trim1 trim0 vbn_f vbn_u vcm vcn vbp_u
 + rmid=6.63k ratio=1.045 rs=15.5k rc=9.2k
 * rppd w=4u segments, lengths from R = 64.8 ohm/um * l + 17.5 ohm at typical
 * W=4u keeps the head resistance of the 16 segments near 4 % of the mid tap.
@@ -150,22 +150,23 @@ xd1n c1 trim3 sel_f vss sg13_lv_nmos w=2u l=0.13u ng=1
 xd1p c1 trim3_b sel_f vdd sg13_lv_pmos w=4u l=0.13u ng=1
 
 * untrimmed core
-* The twin sets the gm of all three post-amplifier stages at once, so its own mismatch moves the
-* gain three times over. Each device is four trimmed-core units in parallel, at the units' own
-* density, and m2 is sixteen units against four, which puts more of Vov across the string.
-* Together they bring the gain to 0.25 dB sigma under mismatch, against 0.77 dB for one unit.
+* The twin sets the gm of both post-amplifier stages at once, so its own mismatch moves the gain
+* twice over. Each device is four trimmed-core units in parallel, at the units' own density, and
+* m2 is sixteen units against four, which puts more of Vov across the string. On the earlier
+* three-stage post-amplifier this brought the gain to 0.25 dB sigma, against 0.77 dB for one unit.
 * The units are added with m rather than fingers, because a new finger count gives the device
-* another draw for the same mismatch seed.
-xp1u top_u pg_u vdd vdd sg13_lv_pmos w=32u l=4u ng=2 m=4
-xp2u pg_u pg_u vdd vdd sg13_lv_pmos w=32u l=4u ng=2 m=4
-xp3u vbn_u pg_u vdd vdd sg13_lv_pmos w=32u l=4u ng=2 m=4
+* another draw for the same mismatch seed. vbp_u, the mirror's gate, feeds the post-amplifier's
+* pmos copies of the unit current.
+xp1u top_u vbp_u vdd vdd sg13_lv_pmos w=32u l=4u ng=2 m=4
+xp2u vbp_u vbp_u vdd vdd sg13_lv_pmos w=32u l=4u ng=2 m=4
+xp3u vbn_u vbp_u vdd vdd sg13_lv_pmos w=32u l=4u ng=2 m=4
 xm1u foot_u u8 vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=4
 xm2u d2_u foot_u vss vss sg13_lv_nmos w=8u l=0.5u ng=4 m=16
-xmcu pg_u vbc_u d2_u vss sg13_lv_nmos w=8u l=0.5u ng=4 m=16
-xp4u vbc_u pg_u vdd vdd sg13_lv_pmos w=8u l=4u ng=1 m=4
+xmcu vbp_u vbc_u d2_u vss sg13_lv_nmos w=8u l=0.5u ng=4 m=16
+xp4u vbc_u vbp_u vdd vdd sg13_lv_pmos w=8u l=4u ng=1 m=4
 xb1u vbc_u vbc_u sb_u vss sg13_lv_nmos w=2u l=0.5u ng=1 m=16
 xb2u sb_u sb_u vss vss sg13_lv_nmos w=4u l=0.5u ng=1 m=16
-* 4u/1u per 13 uA, the unit the post-amplifier, detectors and comparator mirror, four in parallel
+* 4u/1u per unit current, the unit the detectors and comparator mirror, four in parallel
 xn_u vbn_u vbn_u vss vss sg13_lv_nmos w=4u l=1u ng=1 m=4
 xcfootu foot_u vss cap_cmim w=37u l=37u
 
@@ -194,12 +195,12 @@ xr0u u1 top_u vss rppd w=9.5u l={(step*pow(ratio,15)-head)/sheet*1u}
 * both cores carry current and then lifts run, which shuts the kick pull-up off. Once run is high
 * and kick low, no device of the start-up conducts.
 xkf pg_f kick vss vss sg13_lv_nmos w=0.5u l=1u ng=1
-xku pg_u kick vss vss sg13_lv_nmos w=0.5u l=1u ng=1
+xku vbp_u kick vss vss sg13_lv_nmos w=0.5u l=1u ng=1
 xkup kick run vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1
 xkdf kick vbn_f kstack vss sg13_lv_nmos w=1u l=1u ng=1
 xkdu kstack vbn_u vss vss sg13_lv_nmos w=1u l=1u ng=1
 xsf sense pg_f vdd vdd sg13_lv_pmos w=4u l=2u ng=1
-xsu run pg_u sense vdd sg13_lv_pmos w=4u l=2u ng=1
+xsu run vbp_u sense vdd sg13_lv_pmos w=4u l=2u ng=1
 * long and narrow so the sense pair overrides it at a few uA
 xrn run kick vss vss sg13_lv_nmos w=0.15u l=8u ng=1
 
@@ -219,7 +220,7 @@ xcrun run vss cap_cmim w=20u l=20u
 * sink is cascoded from vcm, because at the supply's Vds it carried 15 % more at 1.32 V and put
 * the cascodes into triode at ff, 105 C. The legs run from the twin, whose current does not move
 * with the code.
-xp5u vcm pg_u vdd vdd sg13_lv_pmos w=32u l=4u ng=2
+xp5u vcm vbp_u vdd vdd sg13_lv_pmos w=32u l=4u ng=2
 xrep vcm vcm vst vss sg13_lv_nmos w=2.4u l=0.4u ng=1
 xrs vst vss vss rppd w=1u l={(rs/4-head)/sheet*1u}
 xvsk vsk vbn_u vss vss sg13_lv_nmos w=4u l=1u ng=1

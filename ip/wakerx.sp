@@ -5,7 +5,7 @@
 .subckt wakerx vdd vss inp inn trim3 trim2 trim1 trim0 clr_n wake
 
 * bias
-xbias vdd vss trim3 trim2 trim1 trim0 vbn_f vbn_u vcm vcn bias
+xbias vdd vss trim3 trim2 trim1 trim0 vbn_f vbn_u vcm vcn vbp_u bias
 
 * input pole
 * 2 kOhm a side on the pin side of the coupling capacitors and 0.89 pF across give 30 MHz with
@@ -45,7 +45,7 @@ xbq vdd vss vcm vcm vcm vcm in3p in3n out1p out1n out2p out2n n4p n4n vbn_f vcm 
 + cm1 cm1 cm2 cm2 cm3 cm3 cm4 cm4 biquad
 
 * post-amplifier, detector and replica
-xpa vdd vss out1p out1n pap pan vbn_u refp refn postamp
+xpa vdd vss out1p out1n pap pan vbp_u refp refn postamp
 xdet vdd vss pap pan det vbn_u detector
 xrep vdd vss refp refn rep vbn_u detector
 

@@ -95,16 +95,17 @@ module devrez_biquad(in1p, in1n, in2p, in2n, in3p, in3n, out1p, out1n, out2p, ou
 endmodule
 
 // Post-amplifier
-// Mid-band gain, the input and interstage coupling corners and three equal stage poles.
+// Mid-band gain, the input coupling corner, two equal lower corners for the interstage and
+// output coupling, and two equal stage poles, in the order the circuit has them.
 module devrez_postamp(inp, inn, outp, outn, vss);
     inout inp, inn, outp, outn, vss;
     electrical inp, inn, outp, outn, vss;
-    electrical coupled1, coupled2, stage1, stage2, stage3;
+    electrical coupled1, stage1, coupled2, stage2, coupled3;
 
     parameter real gain = 20 from (0:inf);
     parameter real fhp1 = 2M from (0:inf);
-    parameter real fhp2 = 2M from (0:inf);
-    parameter real fpole = 30M from (0:inf);
+    parameter real fhp2 = 0.3M from (0:inf);
+    parameter real fpole = 90M from (0:inf);
     parameter real rout = 1 from (0:inf);
 
     real tau1, tau2, taup, vin;
@@ -115,18 +116,24 @@ module devrez_postamp(inp, inn, outp, outn, vss);
         taup = 1 / (`M_TWO_PI * fpole);
         vin = V(inp, inn);
 
-        // coupling corners
+        // input coupling
         I(coupled1) <+ ddt(tau1 * (V(coupled1) - vin)) + V(coupled1);
-        I(coupled2) <+ ddt(tau2 * (V(coupled2) - V(coupled1))) + V(coupled2);
 
-        // stage poles
-        I(stage1) <+ ddt(taup * V(stage1)) + V(stage1) - gain * V(coupled2);
-        I(stage2) <+ ddt(taup * V(stage2)) + V(stage2) - V(stage1);
-        I(stage3) <+ ddt(taup * V(stage3)) + V(stage3) - V(stage2);
+        // first stage
+        I(stage1) <+ ddt(taup * V(stage1)) + V(stage1) - gain * V(coupled1);
+
+        // interstage coupling
+        I(coupled2) <+ ddt(tau2 * (V(coupled2) - V(stage1))) + V(coupled2);
+
+        // second stage
+        I(stage2) <+ ddt(taup * V(stage2)) + V(stage2) - V(coupled2);
+
+        // output coupling
+        I(coupled3) <+ ddt(tau2 * (V(coupled3) - V(stage2))) + V(coupled3);
 
         // outputs
-        I(outp, vss) <+ (V(outp, vss) - 0.5 * V(stage3)) / rout;
-        I(outn, vss) <+ (V(outn, vss) + 0.5 * V(stage3)) / rout;
+        I(outp, vss) <+ (V(outp, vss) - 0.5 * V(coupled3)) / rout;
+        I(outn, vss) <+ (V(outn, vss) + 0.5 * V(coupled3)) / rout;
     end
 endmodule
 

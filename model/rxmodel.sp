@@ -2,13 +2,15 @@
 
 * Defaults are the fit that the model testbench made at tt, trim code 8, from block runs of
 * the schematic cells and the extracted gyrator core (signoff sim signoff/devrez.toml model
-* --corner tt). Compile model/devrez.va with OpenVAF and load the result with osdi or pre_osdi.
+* --corner tt). The post-amplifier's gain, fhp1, fhp2 and fpole come from a later run of the
+* same command, after the amplifier went to two stages; that run picked trim code 9. Compile
+* model/devrez.va with OpenVAF and load the result with osdi or pre_osdi.
 .subckt rxmodel inp inn cmp vdd vss
 + rpin=2k cpole=0.89p ccouple=5p rbias=100k bias_ratio=0.64 cwire=10f
 + g1=319.448u g2=638.896u g3=293.892u g4=319.448u g5=638.896u g6=638.845u g6b=639.012u
 + g7=805.227u g8=805.216u gn1=16.0356u gn2=24.5348u gn3=10.2688u gn4=14.5696u
 + c1=10.2608p c2=10.2909p c3=5.2964p cp=175.082f cin3=42.8692f
-+ gain=24.4993 fhp1=2.22886meg fhp2=2.22886meg fpole=34.7694meg
++ gain=20.469 fhp1=1.89368meg fhp2=297.863k fpole=86.014meg
 + level=0.586395 slope=0.471273 knee=0.111684 curve=-0.0450715 vth_ratio=0.141019 dtau=171.592n
 + offset=-26.715u feedback=4.28917m sharpness=0.428917m ctau=48.6051n
 

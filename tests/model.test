@@ -28,47 +28,58 @@ proc reversed {pairs} {
 }
 
 # post-amplifier
-proc postamp_points {gain fhp fpole} {
+proc postamp_points {gain fhp1 fhp2 fpole} {
     set points {}
     for {set i 0} {$i <= 33} {incr i} {
         set f [expr {1e5 * pow(10, $i / 10.0)}]
-        lappend points $f [model::postamp_gain $f $gain $fhp $fpole]
+        lappend points $f [model::postamp_gain $f $gain $fhp1 $fhp2 $fpole]
     }
     return $points
 }
 
+test postamp-shape {one input corner, the lower corner and the stage pole each twice} -body {
+    # 10 / sqrt(2) * 0.2 * 0.2, in whole numbers as the log prints them
+    format %.5f [model::postamp_gain 1000000 10 1000000 2000000 500000]
+} -result 0.28284
+
 test postamp-known {gain and corners of a known curve come back} -body {
-    set fit [model::fit_postamp [postamp_points 24.5 2.2e6 35e6]]
-    list [near [dict get $fit gain] 24.5 1e-4] [near [dict get $fit fhp] 2.2e6 1e-4] \
-        [near [dict get $fit fpole] 35e6 1e-4] [expr {[dict get $fit worst_db] < 1e-3}]
-} -result {1 1 1 1}
+    set fit [model::fit_postamp [postamp_points 20.5 1.9e6 0.3e6 86e6]]
+    list [near [dict get $fit gain] 20.5 1e-4] [near [dict get $fit fhp1] 1.9e6 1e-4] \
+        [near [dict get $fit fhp2] 0.3e6 1e-4] [near [dict get $fit fpole] 86e6 1e-4] \
+        [expr {[dict get $fit worst_db] < 1e-3}]
+} -result {1 1 1 1 1}
 
 test postamp-reversed {points in falling frequency give the same fit} -body {
-    set fit [model::fit_postamp [reversed [postamp_points 24.5 2.2e6 35e6]]]
-    list [near [dict get $fit gain] 24.5 1e-4] [near [dict get $fit fpole] 35e6 1e-4]
-} -result {1 1}
+    set fit [model::fit_postamp [reversed [postamp_points 20.5 1.9e6 0.3e6 86e6]]]
+    list [near [dict get $fit gain] 20.5 1e-4] [near [dict get $fit fhp1] 1.9e6 1e-4] \
+        [near [dict get $fit fhp2] 0.3e6 1e-4] [near [dict get $fit fpole] 86e6 1e-4]
+} -result {1 1 1 1}
 
 test postamp-corners-apart {corners twice as high are read as twice as high} -body {
-    set fit [model::fit_postamp [postamp_points 24.5 4.4e6 70e6]]
-    list [near [dict get $fit fhp] 4.4e6 1e-4] [near [dict get $fit fpole] 70e6 1e-4]
-} -result {1 1}
+    set fit [model::fit_postamp [postamp_points 20.5 3.8e6 0.6e6 172e6]]
+    list [near [dict get $fit gain] 20.5 1e-4] [near [dict get $fit fhp1] 3.8e6 1e-4] \
+        [near [dict get $fit fhp2] 0.6e6 1e-4] [near [dict get $fit fpole] 172e6 1e-4]
+} -result {1 1 1 1}
 
 test postamp-double {half the gain is read as half} -body {
-    set fit [model::fit_postamp [postamp_points 12.25 2.2e6 35e6]]
-    near [dict get $fit gain] 12.25 1e-4
-} -result 1
+    set fit [model::fit_postamp [postamp_points 10.25 1.9e6 0.3e6 86e6]]
+    list [near [dict get $fit gain] 10.25 1e-4] [near [dict get $fit fhp1] 1.9e6 1e-4] \
+        [near [dict get $fit fhp2] 0.3e6 1e-4] [near [dict get $fit fpole] 86e6 1e-4]
+} -result {1 1 1 1}
 
-test postamp-run {the tt run's curve fits within 0.2 dB} -body {
+test postamp-run {the tt run's curve fits within 0.2 dB, the input corner above the lower one} -body {
     set fit [model::fit_postamp [dict get [model::chain [read_case model_chain.log]] postamp]]
-    list [expr {[dict get $fit worst_db] < 0.2}] [expr {abs(20 * log10([dict get $fit gain]) - 27.8) < 0.2}]
-} -result {1 1}
+    list [expr {[dict get $fit worst_db] < 0.2}] [expr {abs(20 * log10([dict get $fit gain]) - 26.2) < 0.2}] \
+        [near [dict get $fit fhp1] 1.89e6 0.01] [near [dict get $fit fhp2] 0.298e6 0.01] \
+        [near [dict get $fit fpole] 86e6 0.01]
+} -result {1 1 1 1 1}
 
-test postamp-too-few {three points fail} -body {
-    model::fit_postamp {1e6 4 1e7 20 1e8 1}
-} -returnCodes error -match glob -result {*four or more*}
+test postamp-too-few {four points fail} -body {
+    model::fit_postamp {1e5 0.1 1e6 9 1e7 20 1e8 9}
+} -returnCodes error -match glob -result {*five or more*}
 
 test postamp-negative {a gain that is not positive fails} -body {
-    model::fit_postamp {1e5 0.05 1e6 4 1e7 -20 1e8 1}
+    model::fit_postamp {1e5 0.1 1e6 9 1e7 -20 1e8 9 2e8 3}
 } -returnCodes error -match glob -result {*not positive*}
 
 # detector law
@@ -200,7 +211,7 @@ test nodes-run {per-side node values of the tt run} -body {
     list [format %.3f [expr {[dict get $p c1] * 1e12}]] [format %.3f [expr {[dict get $p c2] * 1e12}]] \
         [format %.1f [expr {[dict get $p g2] * 1e6}]] [format %.1f [expr {[dict get $p g3] * 1e6}]] \
         [format %.1f [expr {[dict get $p cp] * 1e15}]]
-} -result {10.261 10.291 638.9 293.9 175.1}
+} -result {10.268 10.291 638.9 293.9 175.1}
 
 test nodes-caps {C1 is four halves, a plate and the wire when the cells carry nothing} -body {
     set cells [dict create gu {100e-6 0} gs {400e-6 0} g6 {1e-4 0} g6b {1e-4 0} g7 {1e-4 0} \
