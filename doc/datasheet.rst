@@ -63,10 +63,11 @@ their bias. The flag then rises within about 0.6 us of a 25 mV tone at typical a
 while clr_n is high, whether or not the tone goes on.
 
 The flag is a set latch whose clear wins. If you clear the flag while the tone is still present,
-the flag returns as soon as clr_n rises, because the latch follows the comparator while the
-comparator is high. After the tone ends, hold clr_n low for at least 2 us, so the detector falls
-under the comparator's lower trip before the latch is released. Every whole-circuit testbench uses
-exactly these times.
+the flag returns after clr_n rises. While clr_n is low the switches that hold the input coupling
+capacitors at their bias also cut the tone off, so after a long clear the detector has fallen and
+the flag returns as it does for a new tone, within its wake delay. After the tone ends, hold clr_n
+low for at least 2 us, so the detector falls under the comparator's lower trip before the latch is
+released. Every whole-circuit testbench uses exactly these times.
 
 Trim
 ~~~~

@@ -140,10 +140,12 @@ which were last run on the first cut of the core.
 After power-up, you must hold clr_n low for at least 3 us after the supply is valid, so the bias
 and the coupling networks settle. While clr_n is low, switches also hold the input coupling at its
 bias. At typical the flag then rises within 0.6 us of a 25 mV tone at 10 MHz, and stays high while
-clr_n is high. If you clear the flag while the tone is still present, it returns as soon as clr_n
-rises, because the latch is transparent while the comparator is high. After the tone
-ends, hold clr_n low for at least 2 us, so the detector falls below the comparator's lower trip
-before the latch is released. The whole-circuit testbenches use exactly these times.
+clr_n is high. If you clear the flag while the tone is still present, it returns after clr_n rises.
+While clr_n is low the switches that hold the input coupling at its bias also cut the tone off, so
+after a long clear the detector has fallen and the flag returns as it does for a new tone, within
+its wake delay. After the tone ends, hold clr_n low for at least 2 us, so the detector falls below
+the comparator's lower trip before the latch is released. The whole-circuit testbenches use exactly
+these times.
 
 The trim code is found once, at 1.2 V and 27 C. The procedure keeps the code whose band-pass
 centre at node 1 against in3 lies nearest 10 MHz. Because f0 rises with the code, it bisects on the
