@@ -188,6 +188,8 @@ proc bench::compose {deck header netlist corner vdd temp} {
         } elseif {[regexp {^\*\s*@trim-steps\s+(.+)$} $line -> response]} {
             set line [trim::steps $response]
             set searched steps
+        } elseif {[regexp {^\*\s*@operating-point\s+(.+)$} $line -> probe]} {
+            set line [trim::operating_point [string trim $probe]]
         } elseif {[regexp {^\*\s*@trim} $line]} {
             error "bench: unknown trim line '$line'"
         } elseif {[regexp {^\*\s*@loopgain\s+(.+)$} $line -> arguments]} {

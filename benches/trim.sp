@@ -11,6 +11,7 @@ rsn sn in3n 1k
 .control
 set num_threads=1
 * @trim-bisect (v(out1p)-v(out1n))/(v(in3p)-v(in3n))
+* @operating-point v(out1p)
 
 * trimmed response
 ac dec 400 3meg 30meg

@@ -117,6 +117,25 @@ proc trim::search {response vdd temp} {
     return [join $lines \n]
 }
 
+# Write the ngspice control lines that solve the corner's operating point before its analyses
+#
+# The operating point of the trimmed core at tt, -40 C and 1.32 V fails under source stepping and
+# solves with gmin stepping, and an analysis after a solved operating point starts from it. A
+# point that still has no solution stops the run. probe is a node voltage of the circuit, which
+# only a solved operating point provides.
+proc trim::operating_point {probe} {
+    if {![regexp {^v\([A-Za-z0-9_.]+\)$} $probe]} {
+        error "trim: the operating point's probe '$probe' is not a node voltage"
+    }
+    # A failed op leaves a new, empty plot current, so the flag is a variable, not a vector.
+    set analysis [list "op" "let trimopv = 1 + 0*$probe" "if trimopv = 1" "  set trimop = 1" "end"]
+    set lines [list "setplot new" "set trimop = 0" {*}$analysis "if \$trimop = 0" \
+        "  echo \"trim_retry corner\"" "  option gminsteps=10" "  setplot new" \
+        {*}[indent $analysis] "  option gminsteps=0" "end"]
+    lappend lines "echo \"trim_corner op=\$trimop\"" "if \$trimop = 0" "  quit 1" "end" "setplot new"
+    return [join $lines \n]
+}
+
 # Write the ngspice control lines that sweep every code at the trim point
 proc trim::steps {response} {
     variable codes

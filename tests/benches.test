@@ -302,6 +302,49 @@ test search-empty-plot {after the search a measurement with no analysis of its o
     list $stale [string match unknown* $plot]
 } -result {0 1}
 
+# corner operating point after the search
+proc corner_run {failvdd} {
+    set dir [file join $::here .. build tests trim_corner_$failvdd]
+    file delete -force $dir
+    file mkdir $dir
+    set deck [string map [list failvdd=0 failvdd=$failvdd] [read_case trim_rlc.sp]]
+    set control "[trim::search v(a) 1.32 27]\n[trim::operating_point v(a)]\necho corner_ok\n"
+    set failed [catch {bench::simulate $dir trim_rlc tt "$deck\n$control\n.endc\n.end\n"}]
+    set handle [open [file join $dir run.log]]
+    set log [read $handle]
+    close $handle
+    return [list $failed $log]
+}
+
+test corner-op-lines {the corner's operating point is solved, retried once with gmin stepping, and stops the run when it stays unsolved} -body {
+    set text [trim::operating_point v(out1p)]
+    list [regexp {^setplot new\nset trimop = 0\nop\nlet trimopv = 1 \+ 0\*v\(out1p\)\nif trimopv = 1\n} $text] \
+        [regexp {if \$trimop = 0\n  echo "trim_retry corner"\n  option gminsteps=10\n} $text] \
+        [regexp {option gminsteps=0\nend\n} $text] [regexp {if \$trimop = 0\n  quit 1\nend\nsetplot new$} $text]
+} -result {1 1 1 1}
+
+test corner-op-garbled {a probe that is no node voltage fails} -body {
+    trim::operating_point {(v(a)}
+} -returnCodes error -match glob -result {*not a node voltage*}
+
+test corner-op-compose {the marker in a deck becomes the operating point's lines} -body {
+    set deck [makeFile "* title\n* figures: x\n.control\n* @operating-point v(a)\n.endc\n" corner_marker.sp]
+    lassign [bench::compose $deck header.spice cells.spice tt 1.2 27] text
+    list [regexp {trim_corner op=} $text] [regexp {@operating-point} $text]
+} -result {1 0}
+
+test corner-op-solved {a corner whose operating point solves goes on to the analyses} -body {
+    lassign [corner_run 0] failed log
+    list $failed [regexp -line {^trim_corner op=1} $log] [regexp {trim_retry corner} $log] \
+        [regexp -line {^corner_ok} $log]
+} -result {0 1 0 1}
+
+test corner-op-unsolved {a corner with no DC solution is retried once and stops the run} -body {
+    lassign [corner_run 1.32] failed log
+    list $failed [regexp {trim_retry corner} $log] [regexp -line {^trim_corner op=0} $log] \
+        [regexp -line {^corner_ok} $log] [regexp {trim_pick code=6} $log]
+} -result {1 1 1 0 1}
+
 test search-failed-elsewhere {the same circuit with no failing code still picks 6} -body {
     lassign [trim_run 8e6 search -1] failed log
     list $failed [dict get [trim::check $log] pick]
