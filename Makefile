@@ -50,15 +50,18 @@ sim-mc: setup build/layout/gyrator.gds build/logic/wake_flag.sp
 threshold-mc: setup
 	$(SIGNOFF) sim benches/threshold_mc.toml threshold --out build/threshold-mc
 
-# Run the block testbenches at the passives against the transistors and at fast and cold, and the
-# whole receiver at the hot, low-supply and cold, high-supply ends of each process
+# Run the block testbenches at the passives against the transistors and at fast and cold, the
+# whole receiver at the hot, low-supply and cold, high-supply ends of each process and at the
+# passive crossings, and wake_tone's mismatch rows at ss with low-resistance passives, hot
 CROSSINGS := gmcell postamp detector comparator bias_trim trim steps cmfb threshold
-CROSSING_BLOCKS := ss_passive_low,ff_passive_high,ff_cold_high
-CROSSING_ENDS := tt_hot_low,tt_cold_high,ss_hot_low,ss_cold_high,ff_hot_low,ff_cold_high
+CROSSING_BLOCKS := ss_passive_low,ss_passive_low_hot,ff_passive_high,ff_cold_high
+CROSSING_ENDS := tt_hot_low,tt_cold_high,ss_hot_low,ss_cold_high,ff_hot_low,ff_cold_high,ss_passive_low_hot,ff_passive_high
 # A testbench that fails at a crossing is recorded, and the whole receiver's runs still follow.
 crossings: setup build/layout/gyrator.gds build/logic/wake_flag.sp
 	-$(SIGNOFF) sim benches/crossings.toml $(CROSSINGS) --corner $(CROSSING_BLOCKS) \
 		--out build/crossings/blocks
+	-$(SIGNOFF) sim benches/crossings.toml wake_tone --corner ss_passive_low_hot \
+		--out build/crossings/mismatch
 	$(SIGNOFF) sim benches/crossings.toml wake_tone wake_2m5 --corner $(CROSSING_ENDS) --samples 0 \
 		--out build/crossings/wake
 

@@ -10,16 +10,17 @@ at 2.5 MHz and 40 MHz, and silence, leave the flag low. It runs from 1.08 to 1.3
 The signal path is a Neag 2 universal gm-C biquad (Analysis and Comparison of Universal gm-C
 Biquad Structures, section II.4) in band-pass, built from fully differential sg13_lv
 transconductors whose gm tracks an rppd resistor through a constant-gm bias. A 4-bit trim sets its
-centre frequency once, at test. A post-amplifier with a gain of 26 dB feeds an envelope detector,
-which a hysteretic comparator compares with a replica detector held at the threshold. The
-comparator sets a reset-dominant latch, the wake flag, which the data path clears.
+centre frequency once, at test. A two-stage post-amplifier with rppd loads and a gain of 26 dB
+feeds an envelope detector, which a hysteretic comparator compares with a replica detector held
+at the threshold. The comparator sets a reset-dominant latch, the wake flag, which the data path
+clears.
 
 .. code-block:: text
 
     inp ──1k──┐  5 pF, 2 kOhm                                 ┌─► detector ─┐
     inn ──1k──┴► input network ─► biquad ─► post-amplifier ───┤             ├─► comparator ─► latch ─► wake
                  (0.32 to 30 MHz)   ▲ in3 to node 1  (26 dB)  └ CM ± Vth/2 ─► replica ─┘        ▲ clr_n
-    trim[3:0] ─► bias ─ vbn_f ──────┘ gm ∝ 1/R    vbn_u ─► post-amplifier, detectors, comparator
+    trim[3:0] ─► bias ─ vbn_f ──────┘ gm ∝ 1/R    vbp_u, vbn_u ─► post-amplifier, detectors, comparator
 
 Ports
 -----

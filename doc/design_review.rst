@@ -30,7 +30,7 @@ Review of the plan
      - The node 4 parasitic lifts the in3 path by 1.32 at 40 MHz, and at Qp = 1.7 the
        interferer reaches 1.1 dB under the threshold.
      - serious
-     - Node 4 is kept small, the post-amplifier's poles near 25 MHz take 9 dB more from
+     - Node 4 is kept small, the input network's pole near 30 MHz takes 4 dB more from
        40 MHz, and the threshold is set from the worst tone and interferer.
      - ``margin_mv`` of every wake testbench at every corner. The extracted node 4 capacitance
        waits for the drawn core.
@@ -310,11 +310,12 @@ Review of the range redesign
        g7 and g8 needed no cancellation: their A0 comes from the same cascoded cell as the
        others.
      - trim_drift at the twelve points, node4_resonance, the cmfb and gyrator testbenches
-   * - Threshold chain at ss_hot
-     - The post-amplifier gives 23.7 dB at ss_hot against 26 +- 0.5 dB.
+   * - Post-amplifier gain
+     - 21.5 dB at ss, low-resistance passives, 105 C, 1.08 V; two of eight mismatch samples
+       over 2 us.
      - serious
-     - Not in this redesign, which leaves the chain and its twin as they were.
-     - postamp_gain and the threshold testbench at four corners, open in ``signoff/pending``
+     - Two cascoded AC-coupled stages, tails copied at their own Vds.
+     - crossing rows at ss_passive_low_hot, threshold rows, postamp_gain pending
    * - Start-up of the core
      - The first cut latched at ss_cold from a supply ramp, and no testbench could see a second
        stable state.

@@ -230,3 +230,6 @@ analysis. The eight samples span 25.83 to 26.45 dB, 0.63 dB, with a mean of 26.1
 sigma of 0.249 dB. The ramps' readings of samples 1 to 7 move by 0.0002 mV at most, and the
 extrapolated lower trip of sample 2 by one digit. The step delays and release times move by
 9 ps at most, and the ripple by 0.0001 mV.
+
+The two-stage post-amplifier of commit 91cce1f replaced this design
+(``doc/failures/postamp-gain-passive-crossing.rst``).

@@ -28,3 +28,6 @@ so the upper trip moves only from 12.35 mV at tt to 13.84 mV at ss_cold. The gai
 constant-gm reference that holds gm*R at ss_cold. A load partly of rhigh (TC1 of -2300 ppm/K)
 would move part of the error to ff_hot and tie the gain to the bias block's present error, so it
 is not used.
+
+The two-stage post-amplifier of commit 91cce1f replaced this design
+(``doc/failures/postamp-gain-passive-crossing.rst``).

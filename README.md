@@ -9,14 +9,14 @@ The core is the Neag 2 universal gm-C biquad (Analysis and Comparison of Univers
 Structures, section II.4), built from fully differential sg13_lv transconductors. Each node's
 common mode is held by an amplifier of its own with a proportional and an integrating path. The
 gyrator (g6 and g7 with C3) resonates out the capacitance of node 4, the only node without a
-capacitor. A post-amplifier, an envelope detector compared with a replica
+capacitor. A two-stage post-amplifier with rppd loads, an envelope detector compared with a replica
 detector, and a hysteretic comparator set a reset-dominant flag latch.
 
 ```
  inp ──1k──┐  5 pF, 2 kOhm                                 ┌─► detector ─┐
  inn ──1k──┴► input network ─► biquad ─► post-amplifier ───┤             ├─► comparator ─► latch ─► wake
               (0.32 to 30 MHz)   ▲ in3 to node 1  (26 dB)  └ CM ± Vth/2 ─► replica ─┘        ▲ clr_n
- trim[3:0] ─► bias ─ vbn_f ──────┘ gm ∝ 1/R    vbn_u ─► post-amplifier, detectors, comparator
+ trim[3:0] ─► bias ─ vbn_f ──────┘ gm ∝ 1/R    vbp_u, vbn_u ─► post-amplifier, detectors, comparator
 ```
 
 ## Results
@@ -188,7 +188,7 @@ runs `signoff run` on every configuration in `signoff/`.
 | `make plots` | renews `doc/gyrator.png` from the drawn core |
 | `make blocks` | the block testbenches: gm cell, post-amplifier, detector, comparator, bias trim, porting |
 | `make threshold-mc` | the threshold testbench with eight mismatch samples at typical, which prints each figure's sigma |
-| `make crossings` | the block testbenches at the passives against the transistors and at ff, -40 C, 1.32 V, and wake_tone and wake_2m5 at the hot, low-supply and cold, high-supply ends of each process (`doc/crossings.rst`) |
+| `make crossings` | the block testbenches at the passives against the transistors and at ff, -40 C, 1.32 V, wake_tone and wake_2m5 at the hot, low-supply and cold, high-supply ends of each process and at the passive crossings, and wake_tone with eight mismatch samples at ss with low-resistance passives, 105 C, 1.08 V (`doc/crossings.rst`) |
 | `make results` | the tables of results from the last sign-off runs under `build/signoff/`, for this page (`FORMAT=rst` for the datasheet) |
 | `make sizing` | the Neag 2 sizing table of the receiver |
 | `make logic` | runs the flag logic through the stock flow into `build/logic/` and writes its gate-level subcircuit, which the receiver includes |
