@@ -229,8 +229,13 @@ proc logic::simulate {dir run amplitude image model} {
     if {![file isfile $image]} {
         error "logic: the logic's image $image is missing"
     }
+    # Name the image from the run's folder, because ngspice lowercases the netlist, sim_args
+    # included, and a checkout path with capitals then names no file.
+    if {[file dirname [file normalize $image]] ne [file normalize $dir]} {
+        error "logic: the logic's image $image is not in $dir"
+    }
     set template [read_file [file join $root benches logic.sp]]
-    set text [string map [list @MODEL [file join $root $model] @IMAGE $image \
+    set text [string map [list @MODEL [file join $root $model] @IMAGE [file join .. [file tail $image]] \
         @AMPLITUDE $amplitude @CHECKS [measures $run]] $template]
     set folder [file join $dir $run]
     file mkdir $folder
