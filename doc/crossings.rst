@@ -4,24 +4,29 @@ Crossings of the operating ranges
 The sign-off runs four corners (tt, ss_cold, ss_hot, ff_hot) and f0 and Qp at the four supply and
 temperature ends of each process. ``make crossings`` runs what the sign-off leaves out, once,
 outside CI: the block testbenches with the passives against the transistors and at fast and cold,
-and the whole receiver (wake_tone and wake_2m5) at the hot, low-supply and the cold, high-supply
-end of each process. The corners are defined in ``benches/crossings.toml``.
+the whole receiver (wake_tone and wake_2m5) at the hot, low-supply and the cold, high-supply end
+of each process and at the passive crossings, and wake_tone with eight mismatch samples at
+ss_passive_low_hot. The corners and that crossing's rows are defined in
+``benches/crossings.toml``.
 
-================  =======  ======  ======  ==============  ==================================
-Crossing          Process  Supply  Temp.   rppd and MIM    Testbenches
-================  =======  ======  ======  ==============  ==================================
-ss_passive_low    ss       1.08 V  -40 C   bcs             blocks
-ff_passive_high   ff       1.32 V  105 C   wcs             blocks
-ff_cold_high      ff       1.32 V  -40 C   bcs             blocks, wake_tone, wake_2m5
-tt_hot_low        tt       1.08 V  105 C   typical         wake_tone, wake_2m5
-tt_cold_high      tt       1.32 V  -40 C   typical         wake_tone, wake_2m5
-ss_hot_low        ss       1.08 V  105 C   wcs             wake_tone, wake_2m5
-ss_cold_high      ss       1.32 V  -40 C   wcs             wake_tone, wake_2m5
-ff_hot_low        ff       1.08 V  105 C   bcs             wake_tone, wake_2m5
-================  =======  ======  ======  ==============  ==================================
+==================  =======  ======  ======  ==============  ==================================
+Crossing            Process  Supply  Temp.   rppd and MIM    Testbenches
+==================  =======  ======  ======  ==============  ==================================
+ss_passive_low      ss       1.08 V  -40 C   bcs             blocks
+ss_passive_low_hot  ss       1.08 V  105 C   bcs             blocks, wake_tone, wake_2m5,
+                                                             wake_tone under mismatch
+ff_passive_high     ff       1.32 V  105 C   wcs             blocks, wake_tone, wake_2m5
+ff_cold_high        ff       1.32 V  -40 C   bcs             blocks, wake_tone, wake_2m5
+tt_hot_low          tt       1.08 V  105 C   typical         wake_tone, wake_2m5
+tt_cold_high        tt       1.32 V  -40 C   typical         wake_tone, wake_2m5
+ss_hot_low          ss       1.08 V  105 C   wcs             wake_tone, wake_2m5
+ss_cold_high        ss       1.32 V  -40 C   wcs             wake_tone, wake_2m5
+ff_hot_low          ff       1.08 V  105 C   bcs             wake_tone, wake_2m5
+==================  =======  ======  ======  ==============  ==================================
 
-Every figure below comes from ``make crossings`` on commit 3036e2c, with the gyrator core
-extracted from its drawn layout and every other block as schematic, as in the sign-off.
+The figures of the sections Blocks, Whole receiver and Misses come from ``make crossings`` on
+commit 3036e2c, with the gyrator core extracted from its drawn layout and every other block as
+schematic, as in the sign-off.
 
 Blocks
 ------
@@ -106,3 +111,39 @@ cmfb: least phase margin (deg)              47.3
 ==========================================  ==============
 
 The other crossings were not run again on the redesigned core.
+
+Post-amplifier at the passive crossings
+---------------------------------------
+
+At ss with rppd and MIM at their low end, 105 C and 1.08 V (ss_passive_low_hot) the untrimmed
+core's current is highest, and the three-stage post-amplifier gave 21.5 dB at 10 MHz. The
+crossing rows of ``benches/crossings.toml`` run wake_tone there with eight fixed-seed mismatch
+samples, each trimmed by the search in its own run (``signoff sim benches/crossings.toml
+wake_tone --corner ss_passive_low_hot``, extracted gyrator core, schematic elsewhere):
+
+==========================================  ======================  ======================
+Figure, eight samples                       three stages, 6a21142   two stages, 91cce1f
+==========================================  ======================  ======================
+wake delay, 25 mV tone (us), at most 2      **1.14 to 2.44**        0.53 to 0.57
+detector over replica (mV), at least 10     **0.74 to 3.42**        26.8 to 30.7
+margin three sigma under the mean (mV)                              25.0
+==========================================  ======================  ======================
+
+On the three-stage post-amplifier samples 6 and 7 woke after 2 us and every sample's margin
+was under 10 mV. The two-stage post-amplifier's figures at the four passive crossings, from
+``signoff sim benches/crossings.toml threshold postamp`` and ``wake_tone wake_2m5 --samples 0``
+on commit 21b2c35:
+
+===================================================  ==============  ==================  ===============  ============
+Figure                                               ss_passive_low  ss_passive_low_hot  ff_passive_high  ff_cold_high
+===================================================  ==============  ==================  ===============  ============
+postamp: gain at 10 MHz (dB)                         25.67           25.41               26.78            25.87
+threshold: upper and lower trip (mV)                 13.2, 11.8      12.9, 10.9          13.5, 12.0       16.4, 14.7
+threshold: lower trip over interferer (dB)           5.7             4.9                 4.4              7.6
+wake_tone: delay (us), detector over replica (mV)                    0.54, 29.4          0.73, 37.3
+wake_2m5: replica over detector (mV)                                 19.6                29.2
+===================================================  ==============  ==================  ===============  ============
+
+Every figure meets the limit that applies at the sign-off corners. The gain misses 26 dB within
+0.5 dB at ss_passive_low_hot and ff_passive_high (``signoff/pending``).
+

@@ -215,9 +215,10 @@ runs `signoff run` on every configuration in `signoff/`.
 
 `signoff/pending` is the complete list. The trimmed f0 drifts by -3.49 % at ss, 105 C, 1.08 V, a
 supply term of the bias core (three recorded attempts in `doc/failures/bias-core-supply-term.rst`).
-At ss_cold one mismatch sample of the wake testbenches and the model testbench's cell runs find no
-operating point. Node 4 carries more than the plan's 175 fF a side, the post-amplifier's gain misses
-26 dB within 0.5 dB at every corner, and the noise stretch goal is missed. The wake testbenches
+At ss_cold the model testbench's cell runs find no operating point. Node 4 carries more than the
+plan's 175 fF a side, the post-amplifier's gain misses 26 dB within 0.5 dB at the crossings of
+the passives against the transistors (25.4 to 26.8 dB, four recorded attempts in
+`doc/failures/postamp-gain-passive-crossing.rst`), and the noise stretch goal is missed. The wake testbenches
 still start from the supply ramp, and the start from an operating point was not tried again on the
 redesigned core. The device headroom table (`doc/headroom.rst`, `make headroom`) names every
 device still short of its 50 mV: the input pairs keep 0 to 45 mV over the allowance for the signal,
