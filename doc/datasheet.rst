@@ -5,7 +5,7 @@ Devrez is an analog front end for IHP SG13G2 that watches the received-signal pa
 optical-link transceiver while the data path sleeps. When a 10 MHz management pilot tone of 25 mV
 peak or more appears at its input, it raises a sticky wake flag within 2 us. Interferers of 60 mV
 at 2.5 MHz and 40 MHz, and silence, leave the flag low. It runs from 1.08 to 1.32 V over -40 to
-105 C on sg13_lv devices, draws 1.87 mA at typical, and needs no clock.
+105 C on sg13_lv devices, draws 1.73 mA at typical, and needs no clock.
 
 The signal path is a Neag 2 universal gm-C biquad (Analysis and Comparison of Universal gm-C
 Biquad Structures, section II.4) in band-pass, built from fully differential sg13_lv
@@ -110,9 +110,9 @@ Electrical characteristics
 The corners are tt (typical devices, 1.2 V, 27 C), ss_cold (slow devices, rppd and MIM at their
 high ends, 1.08 V, -40 C), ss_hot (the same devices and passives at 1.08 V and 105 C) and ff_hot
 (fast devices, rppd and MIM at their low ends, 1.32 V, 105 C). Every figure below comes from the
-sign-off run of commit d9fa5e5 named in `Runs`_, with the gyrator core extracted from its drawn
-layout (capacitance only) and every other block as schematic. The tables are printed by ``make
-results FORMAT=rst`` from that run. A range is the least and the greatest figure over the eight
+sign-off runs of the fresh-clone ``.ci/run`` of commit 0217f42 named in `Runs`_, with the gyrator
+core extracted from its drawn layout (capacitance only) and every other block as schematic. The
+tables are printed by ``make results FORMAT=rst`` from those runs. A range is the least and the greatest figure over the eight
 fixed-seed mismatch samples, or over the supply and temperature points of a corner.
 
 Receiver
@@ -139,49 +139,49 @@ Every row of this table is the specification's, judged by ``signoff run signoff/
      - stretch, gates nothing
    * - f0_shift_100f
      - at most 2 %
-     - 0.00248
-     - 0.00216
-     - 0.00782
-     - 0.00537
+     - 0.00229
+     - 0.00217
+     - 0.0078
+     - 0.00469
      - met
    * - thd
      - at most -40 dB
      - -54.3
      - -50.2
-     - -63.8
-     - -61.2
+     - -63.6
+     - -61.3
      - met
    * - thd_stretch
      - stretch, at most -46 dB
      - -54.3
      - -50.2
-     - -63.8
-     - -61.2
+     - -63.6
+     - -61.3
      - stretch, gates nothing
    * - noise
      - stretch, at most 120 uVrms
-     - 146.2
+     - 146.1
      - 123.9
-     - 151.1
-     - 167.1
+     - 151
+     - 166.9
      - stretch, gates nothing
    * - wake_assert_typ
      - at most 2 us
-     - 0.626
+     - 0.617
      - 
      - 
      - 
      - met
    * - wake_assert
      - at most 2 us
-     - 0.626
-     - 0.759
-     - 0.967
-     - 0.657
+     - 0.617
+     - 0.726
+     - 0.752
+     - 0.534
      - met
    * - wake_assert_mc
      - at most 2 us
-     - 0.622 to 0.669
+     - 0.594 to 0.64
      - 
      - 
      - 
@@ -189,10 +189,10 @@ Every row of this table is the specification's, judged by ``signoff run signoff/
    * - wake_assert_mc_ends
      - at most 2 us
      - 
+     - 0.685 to 0.759
      - 
-     - 
-     - 
-     - no value
+     - 0.524 to 0.56
+     - met
    * - quiet_2m5
      - at most 0.1
      - 6.43e-8
@@ -202,7 +202,7 @@ Every row of this table is the specification's, judged by ``signoff run signoff/
      - met
    * - quiet_2m5_mc
      - at most 0.1
-     - 5.85e-8 to 7.64e-8
+     - 5.39e-8 to 7.44e-8
      - 
      - 
      - 
@@ -210,10 +210,10 @@ Every row of this table is the specification's, judged by ``signoff run signoff/
    * - quiet_2m5_mc_ends
      - at most 0.1
      - 
+     - 3.85e-9 to 4.35e-9
      - 
-     - 
-     - 
-     - no value
+     - 5.57e-6 to 8.06e-6
+     - met
    * - quiet_40m
      - at most 0.1
      - 6.43e-8
@@ -224,20 +224,20 @@ Every row of this table is the specification's, judged by ``signoff run signoff/
    * - quiet_idle
      - at most 0.1
      - 6.43e-8
-     - 3.99e-9
+     - 3.98e-9
      - 2.33e-7
      - 6.94e-6
      - met
    * - quiet_idle_mc
      - at most 0.1
-     - 5.85e-8 to 7.64e-8
+     - 5.39e-8 to 7.44e-8
      - 
      - 
      - 
      - met
    * - idd
      - at most 2.2 mA
-     - 1.83
+     - 1.73
      - 
      - 
      - 
@@ -304,10 +304,8 @@ receiver on transistors from a supply ramp, with the flag logic's gate-level net
 sg13g2_inv_1 load on wake, and the threshold untrimmed. A flag figure is the highest level of wake
 over the 5 us window as a share of the supply, so a figure near zero means the flag stayed low. A
 wake delay of 4 us means that the flag did not rise within the 4 us tone. The sign-off voids a
-row at every corner when one of its runs gives no value: wake_assert_mc_ends and
-quiet_2m5_mc_ends lost mismatch sample 8 at ss_cold, whose operating point failed, and model_f0
-lost ss_cold, where the model testbench's cell runs found no operating point. Each stands in
-``signoff/pending``.
+row at every corner when one of its runs gives no value: model_f0 lost ss_cold, where the model
+testbench's cell runs found no operating point. It stands in ``signoff/pending``.
 
 The receiver wakes for the 25 mV tone and stays quiet for the interferers at every corner,
 ss_hot included, where the first cut of the core collapsed.
@@ -346,7 +344,7 @@ f0 and Qp hold over the supply and temperature range at each process with one co
      - 10.1
      - 2.05
      - 1.06
-     - 0.471
+     - 0.475
      - 1.27
      - 1.03
      - 1.58
@@ -354,9 +352,9 @@ f0 and Qp hold over the supply and temperature range at each process with one co
    * - tt
      - 105
      - 1.08
-     - 9.93
+     - 9.92
      - 1.81
-     - 0.954
+     - 0.953
      - -1.39
      - 1.4
      - -0.367
@@ -368,7 +366,7 @@ f0 and Qp hold over the supply and temperature range at each process with one co
      - 10.2
      - 1.94
      - 1.01
-     - 1.26
+     - 1.25
      - 2.2
      - 1.28
      - 3.05
@@ -376,7 +374,7 @@ f0 and Qp hold over the supply and temperature range at each process with one co
    * - ss_cold
      - -40
      - 1.08
-     - 9.82
+     - 9.81
      - 1.98
      - 1.03
      - -1.7
@@ -388,9 +386,9 @@ f0 and Qp hold over the supply and temperature range at each process with one co
      - -40
      - 1.32
      - 10.1
-     - 2.03
+     - 2.04
      - 1.05
-     - 0.768
+     - 0.772
      - 1.29
      - 0.963
      - 1.68
@@ -398,21 +396,21 @@ f0 and Qp hold over the supply and temperature range at each process with one co
    * - ss_cold
      - 105
      - 1.08
-     - 9.64
+     - 9.63
      - 1.73
-     - 0.92
+     - 0.919
      - -3.49
-     - 1.15
-     - -2.73
-     - 6.83
-     - 10.8
+     - 1.14
+     - -2.74
+     - 6.82
+     - 10.7
    * - ss_cold
      - 105
      - 1.32
-     - 10
+     - 9.99
      - 1.94
      - 1.01
-     - 0.0842
+     - 0.0822
      - 2.05
      - 0.785
      - 3.1
@@ -434,7 +432,7 @@ f0 and Qp hold over the supply and temperature range at each process with one co
      - 9.89
      - 2.05
      - 1.07
-     - -0.969
+     - -0.964
      - 1.2
      - 1.04
      - 1.43
@@ -445,7 +443,7 @@ f0 and Qp hold over the supply and temperature range at each process with one co
      - 10
      - 1.79
      - 0.946
-     - 0.549
+     - 0.535
      - 1.53
      - 0.464
      - 2.69
@@ -455,8 +453,8 @@ f0 and Qp hold over the supply and temperature range at each process with one co
      - 1.32
      - 10.2
      - 1.84
-     - 0.97
-     - 2.63
+     - 0.969
+     - 2.62
      - 2.28
      - 1.59
      - 2.95
@@ -490,51 +488,51 @@ The project adds rows of its own, from the same run:
      - met
    * - trip_high
      - at most 17.4 mV
-     - 14.2
-     - 13.8
-     - 16.2
-     - 16.1
+     - 13.9
+     - 12.8
+     - 12.2
+     - 14
      - met
    * - trip_low
      - at least 8.8 mV
-     - 12.6
-     - 12.4
-     - 14.1
-     - 14.2
+     - 12.3
+     - 11.5
+     - 10.5
+     - 12.3
      - met
    * - trip_low_over_interferer
      - at least 1 dB
-     - 7.36
-     - 5.71
-     - 6.62
-     - 9.92
+     - 5.28
+     - 4.14
+     - 3.31
+     - 5.89
      - met
    * - wake_tone_margin
      - at least 10 mV
-     - 38.8
-     - 33.9
-     - 13.4
-     - 21.2
+     - 39.8
+     - 39
+     - 34.2
+     - 35.6
      - met
    * - wake_2m5_margin
      - at least 10 mV
-     - 33.2
-     - 30.6
-     - 23.7
-     - 32
+     - 31.1
+     - 25
+     - 17.2
+     - 29.3
      - met
    * - wake_40m_margin
      - at least 10 mV
-     - 43.8
-     - 45.4
-     - 29.7
+     - 38.1
      - 38.8
+     - 26.7
+     - 33.5
      - met
    * - wake_idle_margin
      - at least 10 mV
      - 44.6
-     - 45.8
-     - 29.8
+     - 45.9
+     - 29.9
      - 40
      - met
    * - flag_return
@@ -610,29 +608,29 @@ The project adds rows of its own, from the same run:
    * - wake_idle_cm1
      - -25 to 25 mV
      - 1.58
-     - 0.616
-     - 1.07
+     - 0.577
+     - 1.06
      - 2.28
      - met
    * - wake_idle_cm2
      - -25 to 25 mV
      - 1.01
-     - -0.0821
-     - -2.43
+     - -0.151
+     - -2.42
      - 1.59
      - met
    * - wake_idle_cm3
      - -25 to 25 mV
      - 2.18
-     - 1.4
-     - 6.32
+     - 1.39
+     - 6.3
      - 2.95
      - met
    * - wake_idle_cm4
      - -25 to 25 mV
      - 4.49
-     - 2.32
-     - 10.5
+     - 2.29
+     - 10.4
      - 6.89
      - met
 
@@ -643,7 +641,7 @@ Drawn gyrator core
 LVS matches, and the core is extracted with its capacitance only. The testbench places the
 extracted core in a schematic fixture: the bias block at the corner's trim code, the biquad's other
 gm cells and common-mode amplifiers, and the post-amplifier and detectors as loads. This table
-gives the run of commit 61b7d4c.
+gives the run of commit 0217f42.
 
 .. list-table::
    :header-rows: 1
@@ -688,18 +686,18 @@ capacitance, node 4's capacitance from the extracted core, the post-amplifier's 
 detector's DC law and the comparator's trips. It then runs the model and the transistor biquad
 at the same code.
 
-=======================================================  ===========  ===========  ===========
-Figure                                                   tt           ss_hot       ff_hot
-=======================================================  ===========  ===========  ===========
-f0, transistors and model (MHz)                          10.06, 9.96  9.64, 9.46   10.25, 10.12
-Qp, transistors and model                                1.99, 1.95   1.73, 1.72   1.84, 1.81
-Gain at f0, transistors and model                        1.04, 0.99   0.92, 0.88   0.97, 0.92
-Unit cell gm (uS)                                        164.4        175.7        152.4
-C1, C2 a side (pF)                                       10.40, 10.55 11.52, 11.74 9.43, 9.59
-Node 4 capacitance a side (fF)                           195          219          214
-=======================================================  ===========  ===========  ===========
+=======================================================  =============  =============  =============
+Figure                                                   tt             ss_hot         ff_hot
+=======================================================  =============  =============  =============
+f0, transistors and model (MHz)                          10.06, 9.95    9.63, 9.46     10.24, 10.11
+Qp, transistors and model                                1.99, 1.95     1.73, 1.72     1.84, 1.81
+Gain at f0, transistors and model                        1.04, 0.99     0.92, 0.88     0.97, 0.92
+Unit cell gm (uS)                                        164.4          175.7          152.4
+C1, C2 a side (pF)                                       10.41, 10.55   11.53, 11.74   9.43, 9.59
+Node 4 capacitance a side (fF)                           195            219            214
+=======================================================  =============  =============  =============
 
-These figures come from the sign-off run of commit d9fa5e5. At ss_cold the model testbench's cell
+These figures come from the sign-off run of commit 0217f42. At ss_cold the model testbench's cell
 runs found no operating point, so it gave no figures there (``signoff/pending``). The model's f0
 sits 1.1 to 1.8 % under the transistors' and its Qp and gain at f0 up to 5 % under, because the
 model leaves out the cells' excess phase. Only f0 is held to a limit, of 2 %.
@@ -708,8 +706,9 @@ The sweeps below are too long for CI. They run on the model with its parameters 
 (the trip sweep refits at each point), by ``make selectivity``, ``make trip-sweep`` and
 ``make delay-sweep`` on commit ad9dd4d, and were not run again after node 2's common-mode
 amplifier, node 4's devices and the untrimmed bias twin changed (commits 59649c0, a81d2a8 and
-5cbf128). The post-amplifier's gain at tt moved by under 0.1 dB with those changes. The amplitudes are differential peaks of the source
-behind 1 kOhm a pin, and the delay runs from the tone's start to the comparator's edge. The flag
+5cbf128), nor after the post-amplifier went to two stages (commit 91cce1f), which changed its
+response at 2.5 MHz and 40 MHz. The amplitudes are differential peaks of the source behind 1 kOhm
+a pin, and the delay runs from the tone's start to the comparator's edge. The flag
 follows that edge within about 0.6 ns at the slow library corner, from the flow's setup slack.
 
 =======================================================  ====================================
@@ -758,19 +757,23 @@ Runs
 =================================================  ============================================
 Run                                                Figures
 =================================================  ============================================
-``signoff run signoff/devrez.toml``, commit        every row of the receiver at four corners and
-d9fa5e5                                            the twelve supply and temperature points, the
+``signoff run signoff/devrez.toml`` in the         every row of the receiver at four corners and
+fresh-clone ``.ci/run`` of commit 0217f42          the twelve supply and temperature points, the
                                                    model's fitted figures and f0, the flag logic,
                                                    its flow and testbench
-``signoff run signoff/gyrator.toml``, commit       the drawn core's rows, DRC, LVS and extraction
-61b7d4c
+``signoff run signoff/gyrator.toml`` in the same   the drawn core's rows, DRC, LVS and extraction
+run
 ``make threshold-mc``, commit b8e4129              the post-amplifier's gain under mismatch, on
-                                                   the first cut of the core
+                                                   the first cut of the core and the three-stage
+                                                   post-amplifier
 ``make selectivity``, ``make trip-sweep`` and      the model's sweeps and their curves, on the
 ``make delay-sweep``, commit ad9dd4d               first cut of the core
 ``make bandpass-plot``, commit 12310c4             the band-pass curves, on the first cut
 ``make crossings``, commit 3036e2c                 the crossings of the ranges
                                                    (``doc/crossings.rst``), on the first cut
+``signoff sim benches/crossings.toml``, commits    the post-amplifier at the passive crossings
+6a21142, 91cce1f and 21b2c35                       and the mismatch rows at ss_passive_low_hot
+                                                   (``doc/crossings.rst``)
 =================================================  ============================================
 
 Both sign-off runs simulate the gyrator core as extracted from its drawn layout, with junction
@@ -785,11 +788,12 @@ The rows below are not met, and each stands in ``signoff/pending`` with its reas
 * With one code a process, found at 1.2 V and 27 C, the trimmed f0 drifts by -3.49 % from its trim
   point on ss at 105 C and 1.08 V, against 2.8 %, a supply term of the bias core. f0 itself stays
   within 9.5 to 10.5 MHz at every point.
-* At ss_cold one mismatch sample of wake_tone and wake_2m5 and the model testbench's cell runs
-  find no operating point, so wake_assert_mc_ends, quiet_2m5_mc_ends and model_f0 have no value
+* At ss_cold the model testbench's cell runs find no operating point, so model_f0 has no value
   there, and the planted capacitor fault of the model cannot be judged.
-* The post-amplifier's gain is 23.3 dB at ss_hot and 25.1 to 25.6 dB at the other corners,
-  outside 26 dB within 0.5 dB (threshold testbench); the threshold chain is the next work.
+* The two-stage post-amplifier's gain lies within 26 dB and 0.5 dB at the four corners and the
+  twelve supply and temperature points, but not at the crossings of the passives against the
+  transistors: 25.4 dB at ss with low-resistance passives, 105 C, 1.08 V, and 26.8 dB at ff with
+  high-resistance passives, 105 C, 1.32 V (postamp testbench, ``doc/crossings.rst``).
 * The noise stretch goal of 120 uVrms is missed at every corner but ss_cold (124 to 167 uVrms).
 * Node 4 carries 198 to 222 fF a side against the plan's 175 fF.
 * The start-up calibration and the adjacent-channel notch are not built.

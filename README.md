@@ -21,9 +21,9 @@ detector, and a hysteretic comparator set a reset-dominant flag latch.
 
 ## Results
 
-The tables are printed by `make results` (`doc/results.tcl`) from the run `signoff run
-signoff/devrez.toml` of commit d9fa5e5 and the run `signoff run signoff/gyrator.toml` of commit
-61b7d4c, and pasted here. Every block is simulated from its schematic, except the gyrator core,
+The tables are printed by `make results` (`doc/results.tcl`) from the runs `signoff run
+signoff/devrez.toml` and `signoff run signoff/gyrator.toml` in the fresh-clone `.ci/run` of commit
+0217f42, and pasted here. Every block is simulated from its schematic, except the gyrator core,
 which is extracted from its drawn layout (capacitance only). A range is the least and the greatest
 figure over the mismatch samples (eight fixed seeds) or the supply and temperature points of a
 corner. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C), ss_hot (ss, 1.08 V, 105 C)
@@ -35,21 +35,21 @@ The specification's rows of the whole receiver:
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
 | f0_untrimmed | reported MHz | 9.69 | 7.8 | 7.82 | 12.3 | stretch, gates nothing |
-| f0_shift_100f | at most 2 % | 0.00248 | 0.00216 | 0.00782 | 0.00537 | met |
-| thd | at most -40 dB | -54.3 | -50.2 | -63.8 | -61.2 | met |
-| thd_stretch | stretch, at most -46 dB | -54.3 | -50.2 | -63.8 | -61.2 | stretch, gates nothing |
-| noise | stretch, at most 120 uVrms | 146.2 | 123.9 | 151.1 | 167.1 | stretch, gates nothing |
-| wake_assert_typ | at most 2 us | 0.626 |  |  |  | met |
-| wake_assert | at most 2 us | 0.626 | 0.759 | 0.967 | 0.657 | met |
-| wake_assert_mc | at most 2 us | 0.622 to 0.669 |  |  |  | met |
-| wake_assert_mc_ends | at most 2 us |  |  |  |  | no value |
+| f0_shift_100f | at most 2 % | 0.00229 | 0.00217 | 0.0078 | 0.00469 | met |
+| thd | at most -40 dB | -54.3 | -50.2 | -63.6 | -61.3 | met |
+| thd_stretch | stretch, at most -46 dB | -54.3 | -50.2 | -63.6 | -61.3 | stretch, gates nothing |
+| noise | stretch, at most 120 uVrms | 146.1 | 123.9 | 151 | 166.9 | stretch, gates nothing |
+| wake_assert_typ | at most 2 us | 0.617 |  |  |  | met |
+| wake_assert | at most 2 us | 0.617 | 0.726 | 0.752 | 0.534 | met |
+| wake_assert_mc | at most 2 us | 0.594 to 0.64 |  |  |  | met |
+| wake_assert_mc_ends | at most 2 us |  | 0.685 to 0.759 |  | 0.524 to 0.56 | met |
 | quiet_2m5 | at most 0.1 | 6.43e-8 | 4e-9 | 2.33e-7 | 6.94e-6 | met |
-| quiet_2m5_mc | at most 0.1 | 5.85e-8 to 7.64e-8 |  |  |  | met |
-| quiet_2m5_mc_ends | at most 0.1 |  |  |  |  | no value |
+| quiet_2m5_mc | at most 0.1 | 5.39e-8 to 7.44e-8 |  |  |  | met |
+| quiet_2m5_mc_ends | at most 0.1 |  | 3.85e-9 to 4.35e-9 |  | 5.57e-6 to 8.06e-6 | met |
 | quiet_40m | at most 0.1 | 6.43e-8 | 3.99e-9 | 2.33e-7 | 6.94e-6 | met |
-| quiet_idle | at most 0.1 | 6.43e-8 | 3.99e-9 | 2.33e-7 | 6.94e-6 | met |
-| quiet_idle_mc | at most 0.1 | 5.85e-8 to 7.64e-8 |  |  |  | met |
-| idd | at most 2.2 mA | 1.83 |  |  |  | met |
+| quiet_idle | at most 0.1 | 6.43e-8 | 3.98e-9 | 2.33e-7 | 6.94e-6 | met |
+| quiet_idle_mc | at most 0.1 | 5.39e-8 to 7.44e-8 |  |  |  | met |
+| idd | at most 2.2 mA | 1.73 |  |  |  | met |
 | cmfb_pm | at least 45 deg | 45.7 | 48.1 | 61.8 | 46 | met |
 | bias_startup | at least 2 uA | 5.71 | 4.25 | 5.96 | 8.3 | met |
 | model_f0 | at most 2 % |  |  |  |  | no value |
@@ -59,10 +59,8 @@ The specification's rows of the whole receiver:
 | flow_slack_fast | at least 0 ns | 0.241 |  |  |  | met |
 | flow_violations | at most 0 | 0 |  |  |  | met |
 
-The sign-off voids a row at every corner when one of its runs gives no value. wake_assert_mc_ends
-and quiet_2m5_mc_ends lost mismatch sample 8 at ss_cold, whose operating point failed, and
-model_f0 lost ss_cold, where the model testbench's cell runs found no operating point
-(`signoff/pending`).
+The sign-off voids a row at every corner when one of its runs gives no value. model_f0 lost
+ss_cold, where the model testbench's cell runs found no operating point (`signoff/pending`).
 
 f0, Qp and the project's trim rows run at the four supply and temperature ends of each process,
 with the code found at 1.2 V and 27 C on that process (ss_hot has ss_cold's process and passives):
@@ -70,17 +68,17 @@ with the code found at 1.2 V and 27 C on that process (ss_hot has ss_cold's proc
 | Corner | Temperature (C) | Supply (V) | f0 (9.5 to 10.5 MHz) | qp (1.7 to 2.3) | gain_f0 (0.85 to 1.15) | trim_drift (-2.8 to 2.8 %) | node1_cm (-25 to 25 mV) | node2_cm (-25 to 25 mV) | node3_cm (-25 to 25 mV) | node4_cm (-25 to 25 mV) |
 |---|---|---|---|---|---|---|---|---|---|---|
 | tt | -40 | 1.08 | 9.9 | 2 | 1.04 | -1.61 | 1.07 | 0.729 | 1.5 | 2.75 |
-| tt | -40 | 1.32 | 10.1 | 2.05 | 1.06 | 0.471 | 1.27 | 1.03 | 1.58 | 2.66 |
-| tt | 105 | 1.08 | 9.93 | 1.81 | 0.954 | -1.39 | 1.4 | -0.367 | 3.65 | 8.54 |
-| tt | 105 | 1.32 | 10.2 | 1.94 | 1.01 | 1.26 | 2.2 | 1.28 | 3.05 | 7.42 |
-| ss_cold | -40 | 1.08 | 9.82 | 1.98 | 1.03 | -1.7 | 0.939 | 0.477 | 1.49 | 2.79 |
-| ss_cold | -40 | 1.32 | 10.1 | 2.03 | 1.05 | 0.768 | 1.29 | 0.963 | 1.68 | 2.83 |
-| ss_cold | 105 | 1.08 | 9.64 | 1.73 | 0.92 | -3.49 | 1.15 | -2.73 | 6.83 | 10.8 |
-| ss_cold | 105 | 1.32 | 10 | 1.94 | 1.01 | 0.0842 | 2.05 | 0.785 | 3.1 | 7.76 |
+| tt | -40 | 1.32 | 10.1 | 2.05 | 1.06 | 0.475 | 1.27 | 1.03 | 1.58 | 2.66 |
+| tt | 105 | 1.08 | 9.92 | 1.81 | 0.953 | -1.39 | 1.4 | -0.367 | 3.65 | 8.54 |
+| tt | 105 | 1.32 | 10.2 | 1.94 | 1.01 | 1.25 | 2.2 | 1.28 | 3.05 | 7.42 |
+| ss_cold | -40 | 1.08 | 9.81 | 1.98 | 1.03 | -1.7 | 0.939 | 0.477 | 1.49 | 2.79 |
+| ss_cold | -40 | 1.32 | 10.1 | 2.04 | 1.05 | 0.772 | 1.29 | 0.963 | 1.68 | 2.83 |
+| ss_cold | 105 | 1.08 | 9.63 | 1.73 | 0.919 | -3.49 | 1.14 | -2.74 | 6.82 | 10.7 |
+| ss_cold | 105 | 1.32 | 9.99 | 1.94 | 1.01 | 0.0822 | 2.05 | 0.785 | 3.1 | 7.76 |
 | ff_hot | -40 | 1.08 | 9.72 | 2.02 | 1.05 | -2.67 | 1.13 | 0.895 | 1.45 | 2.55 |
-| ff_hot | -40 | 1.32 | 9.89 | 2.05 | 1.07 | -0.969 | 1.2 | 1.04 | 1.43 | 2.36 |
-| ff_hot | 105 | 1.08 | 10 | 1.79 | 0.946 | 0.549 | 1.53 | 0.464 | 2.69 | 7.34 |
-| ff_hot | 105 | 1.32 | 10.2 | 1.84 | 0.97 | 2.63 | 2.28 | 1.59 | 2.95 | 6.9 |
+| ff_hot | -40 | 1.32 | 9.89 | 2.05 | 1.07 | -0.964 | 1.2 | 1.04 | 1.43 | 2.36 |
+| ff_hot | 105 | 1.08 | 10 | 1.79 | 0.946 | 0.535 | 1.53 | 0.464 | 2.69 | 7.34 |
+| ff_hot | 105 | 1.32 | 10.2 | 1.84 | 0.969 | 2.62 | 2.28 | 1.59 | 2.95 | 6.9 |
 
 The project's own rows, with the core's start-up from supply ramps of 100 ns and 100 us and the
 node common modes at the end of wake_idle's clear:
@@ -89,13 +87,13 @@ node common modes at the end of wake_idle's clear:
 |---|---|---|---|---|---|---|
 | trim_step | at most 4 % | 3.87 | 3.94 | 3.94 | 3.82 | met |
 | trim_rising | at least 0.5 % | 3.79 | 3.81 | 3.81 | 3.77 | met |
-| trip_high | at most 17.4 mV | 14.2 | 13.8 | 16.2 | 16.1 | met |
-| trip_low | at least 8.8 mV | 12.6 | 12.4 | 14.1 | 14.2 | met |
-| trip_low_over_interferer | at least 1 dB | 7.36 | 5.71 | 6.62 | 9.92 | met |
-| wake_tone_margin | at least 10 mV | 38.8 | 33.9 | 13.4 | 21.2 | met |
-| wake_2m5_margin | at least 10 mV | 33.2 | 30.6 | 23.7 | 32 | met |
-| wake_40m_margin | at least 10 mV | 43.8 | 45.4 | 29.7 | 38.8 | met |
-| wake_idle_margin | at least 10 mV | 44.6 | 45.8 | 29.8 | 40 | met |
+| trip_high | at most 17.4 mV | 13.9 | 12.8 | 12.2 | 14 | met |
+| trip_low | at least 8.8 mV | 12.3 | 11.5 | 10.5 | 12.3 | met |
+| trip_low_over_interferer | at least 1 dB | 5.28 | 4.14 | 3.31 | 5.89 | met |
+| wake_tone_margin | at least 10 mV | 39.8 | 39 | 34.2 | 35.6 | met |
+| wake_2m5_margin | at least 10 mV | 31.1 | 25 | 17.2 | 29.3 | met |
+| wake_40m_margin | at least 10 mV | 38.1 | 38.8 | 26.7 | 33.5 | met |
+| wake_idle_margin | at least 10 mV | 44.6 | 45.9 | 29.9 | 40 | met |
 | flag_return | at least 0.9 | 0.999 | 0.999 | 0.999 | 0.999 | met |
 | quiet_after_clear | at most 0.1 | 6.43e-8 | 3.98e-9 | 2.33e-7 | 6.94e-6 | met |
 | core_start_cm1_fast | -25 to 25 mV | 1.54 | 0.49 | 0.924 | 2.35 | met |
@@ -106,10 +104,10 @@ node common modes at the end of wake_idle's clear:
 | core_start_cm2_slow | -25 to 25 mV | 1.06 | 0.532 | -0.76 | 1.49 | met |
 | core_start_cm3_slow | -25 to 25 mV | 2.15 | 1.32 | 3.65 | 3.14 | met |
 | core_start_cm4_slow | -25 to 25 mV | 4.39 | 2.33 | 7.05 | 7.78 | met |
-| wake_idle_cm1 | -25 to 25 mV | 1.58 | 0.616 | 1.07 | 2.28 | met |
-| wake_idle_cm2 | -25 to 25 mV | 1.01 | -0.0821 | -2.43 | 1.59 | met |
-| wake_idle_cm3 | -25 to 25 mV | 2.18 | 1.4 | 6.32 | 2.95 | met |
-| wake_idle_cm4 | -25 to 25 mV | 4.49 | 2.32 | 10.5 | 6.89 | met |
+| wake_idle_cm1 | -25 to 25 mV | 1.58 | 0.577 | 1.06 | 2.28 | met |
+| wake_idle_cm2 | -25 to 25 mV | 1.01 | -0.151 | -2.42 | 1.59 | met |
+| wake_idle_cm3 | -25 to 25 mV | 2.18 | 1.39 | 6.3 | 2.95 | met |
+| wake_idle_cm4 | -25 to 25 mV | 4.49 | 2.29 | 10.4 | 6.89 | met |
 
 The drawn gyrator core in its schematic fixture (DRC clean, LVS matched):
 
@@ -118,12 +116,14 @@ The drawn gyrator core in its schematic fixture (DRC clean, LVS matched):
 | node4_resonance | at least 100 MHz | 123.9 | 125.9 | 119 | 115.5 | met |
 | node4_cap | stretch, at most 175 fF | 197.5 | 199.2 | 222.1 | 216.3 | stretch, gates nothing |
 
-The core was redesigned for the whole range (the porting note and `doc/headroom.rst`). Every row
-of both configurations is met at the four corners and the twelve points except trim_drift at ss,
-105 C and 1.08 V (-3.49 % against 2.8 %), a supply term of the bias core, and the three rows that
-lost a run at ss_cold. `doc/datasheet.rst`
+The core was redesigned for the whole range (the porting note and `doc/headroom.rst`), and the
+post-amplifier has two cascoded stages. Every row of both configurations is met at the four
+corners and the twelve points except trim_drift at ss, 105 C and 1.08 V (-3.49 % against 2.8 %),
+a supply term of the bias core, and model_f0, which lost its run at ss_cold. `doc/datasheet.rst`
 carries the model's sweeps and the curves, and `doc/crossings.rst` the crossings of the ranges,
-which were last run on the first cut of the core.
+which were last run as a whole on the first cut of the core; the post-amplifier's passive
+crossings and the mismatch rows at ss with low-resistance passives, 105 C and 1.08 V were run on
+the two-stage post-amplifier.
 
 ## Ports
 
@@ -225,10 +225,10 @@ device still short of its 50 mV: the input pairs keep 0 to 45 mV over the allowa
 and the cascodes at ff, 105 C work in triode and are judged by the cell's gain. The start-up
 calibration and the adjacent-channel notch are not built.
 
-A fresh-clone `.ci/run` of commit f842767 with an empty HOME passed (exit 0) in 3620 s (60 minutes)
-of wall time and 361.3 CPU-minutes on 8 cores, with the receiver's configuration SIGNOFF OPEN,
-nothing failing outside `signoff/pending`, and the gyrator's SIGNOFF PASS. That is over CI's
-budget of about 30 minutes and 150 CPU-minutes, and stands in `signoff/pending`. Its sign-off
-figures equal those of the tables above, value for value.
+A fresh-clone `.ci/run` of commit 0217f42 with an empty HOME and ../shared beside it passed
+(exit 0) in 3564 s (59 minutes) of wall time and 365.3 CPU-minutes on 8 cores, with the
+receiver's configuration SIGNOFF OPEN, nothing failing outside `signoff/pending`, the lock
+compared (PASS), and the gyrator's SIGNOFF PASS. That is over CI's budget of about 30 minutes and
+150 CPU-minutes, and stands in `signoff/pending`.
 `.ci/run` prints each testbench's wall time, the whole run's wall time and its CPU time. Where
 the CPU time goes, and what each speed-up changed, is in `doc/testbench-speed.rst`.
