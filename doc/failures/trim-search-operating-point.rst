@@ -63,3 +63,17 @@ run: code 7 on ff (trim testbench at ff_hot), and code 7 of the whole receiver o
 ss_hot). Both lie far from their bracket (f0 about 12 MHz and 7.7 MHz), so the picks do not rest
 on them, but the fallback cannot be seen from the search's log, because ngspice's notes and the
 search's lines reach the log out of order. A start that converges at those codes is still open.
+
+Points that only gmin stepping solves
+-------------------------------------
+
+With the redesigned core and the two-stage post-amplifier, three operating points failed under
+source stepping and ngspice's transient fallback ('timestep too small' at the trimmed core's top
+node or at vcore): code 5 of mismatch sample 1 and codes 3 and 4 of sample 8 at ss with
+low-resistance passives (crossing rows), samples 4 and 8 at ss_cold (wake_tone and wake_2m5; 8 had
+left wake_assert_mc_ends and quiet_2m5_mc_ends without a value), and the trim testbench's corner
+at tt, -40 C, 1.32 V after the search. Each solves with gmin stepping. Turning gmin stepping on
+everywhere costs 2.4 to 5.4 s on every operating point that Newton alone does not solve, so only
+a failed point is retried: the search and the sweeps run a point whose phase or f0 reads zero
+once more with ``gminsteps=10``, and the trim deck's ``@operating-point`` marker solves the
+corner before its analyses the same way. A point with no DC solution still stops the run.
