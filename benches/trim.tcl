@@ -52,18 +52,23 @@ proc trim::indent {lines {depth 1}} {
     return $out
 }
 
+# Control lines that run an analysis on a new plot with gmin stepping, then put the
+# configurations' gminsteps=0 back
+proc trim::with_gmin {analysis depth} {
+    return [indent [list "option gminsteps=10" "setplot new" {*}$analysis "option gminsteps=0"] \
+        $depth]
+}
+
 # Control lines that run a failed analysis once more with gmin stepping
 #
 # The configurations go straight to source stepping, which at ss with rppd and MIM at their low
 # end left one mismatch sample's operating point unsolved at one code, and ngspice's transient
 # fallback failed too. Gmin stepping solves it, so a point whose result is still zero is tried
-# with it before the search gives up, and the configurations' gminsteps=0 is put back after.
+# with it before the search gives up.
 proc trim::retry {result analysis} {
     return [list "  if $result = 0" \
         "    echo \"trim_retry code=\$trimcode\"" \
-        "    option gminsteps=10" "    setplot new" \
-        {*}[indent $analysis 2] \
-        "    option gminsteps=0" "  end"]
+        {*}[with_gmin $analysis 2] "  end"]
 }
 
 # Write the ngspice control lines of the trim search
@@ -130,8 +135,7 @@ proc trim::operating_point {probe} {
     # A failed op leaves a new, empty plot current, so the flag is a variable, not a vector.
     set analysis [list "op" "let trimopv = 1 + 0*$probe" "if trimopv = 1" "  set trimop = 1" "end"]
     set lines [list "setplot new" "set trimop = 0" {*}$analysis "if \$trimop = 0" \
-        "  echo \"trim_retry corner\"" "  option gminsteps=10" "  setplot new" \
-        {*}[indent $analysis] "  option gminsteps=0" "end"]
+        "  echo \"trim_retry corner\"" {*}[with_gmin $analysis 1] "end"]
     lappend lines "echo \"trim_corner op=\$trimop\"" "if \$trimop = 0" "  quit 1" "end" "setplot new"
     return [join $lines \n]
 }
